@@ -1,0 +1,70 @@
+Pendith bit switch transient
+
+.include ../circuits/bias.sp
+.include ../circuits/array.sp
+.include ../circuits/switch.sp
+
+vsupply vdd 0 {vdd}
+
+* Feed the reference current through the source impedance of the bench.
+ireference 0 iref 10u
+rreference iref 0 10meg
+creference iref 0 1p
+
+xbias iref vbu vbamp vcm vdd 0 pendith_bias
+
+* Sink the most significant bit's 128 units through its switch.
+xunits d vbu 0 pendith_unit128
+xswitch d ctl iout vdd vdd 0 pendith_switch w=38.4u
+cwire d 0 100f
+
+* Compare the timing with the least significant bit on the same ctl.
+xunit lsbd vbu 0 pendith_unit1
+xlsbswitch lsbd ctl lsbout vdd vdd 0 pendith_switch w=0.3u
+cwirelsb lsbd 0 30f
+
+* Hold both outputs where the TIA holds iout.
+vout iout 0 {0.46*vdd}
+vlsbout lsbout 0 {0.46*vdd}
+
+* Drive ctl from a kit buffer, as the flip-flops do.
+vedge edge 0 pwl(0 0 20n 0 20.1n {vdd} 70n {vdd} 70.1n 0)
+xbuffer ctl edge vdd 0 sg13g2_buf_2
+
+.control
+tran 10p 120n 0 20p
+let iout_ua = -i(vout)*1e6
+meas tran i_on_ua find iout_ua at=65n
+meas tran i_off_ua find iout_ua at=118n
+
+* Take the gate voltage where the two switch gates cross on each edge.
+meas tran cross_on_v find v(xswitch.gon) when v(xswitch.gon)=v(xswitch.goff) cross=1
+meas tran cross_off_v find v(xswitch.gon) when v(xswitch.gon)=v(xswitch.goff) cross=2
+meas tran lsb_cross_on_v find v(xlsbswitch.gon) when v(xlsbswitch.gon)=v(xlsbswitch.goff) cross=1
+meas tran lsb_cross_off_v find v(xlsbswitch.gon) when v(xlsbswitch.gon)=v(xlsbswitch.goff) cross=2
+
+* Find the lowest voltage of the shared source node, which both-off would pull down.
+meas tran d_min_v min v(d) from=15n to=120n
+meas tran d_on_v find v(d) at=65n
+meas tran lsb_d_min_v min v(lsbd) from=15n to=120n
+meas tran lsb_d_on_v find v(lsbd) at=65n
+
+* Time the settling of the bit current to within 0.25 uA, half an LSB, after each edge.
+let error_ua = abs(iout_ua - i_on_ua)
+meas tran settle_on_time when error_ua=0.25 fall=last from=20n to=65n
+let settle_on_ns = (settle_on_time - 20n)*1e9
+let drop_ua = abs(iout_ua - i_off_ua)
+meas tran settle_off_time when drop_ua=0.25 fall=last from=70n to=118n
+let settle_off_ns = (settle_off_time - 70n)*1e9
+print settle_on_ns settle_off_ns
+
+* Compare the half-current times of the two bits on the rising edge of ctl.
+let lsb_ua = -i(vlsbout)*1e6
+meas tran lsb_on_ua find lsb_ua at=65n
+meas tran msb_half_time when iout_ua=0.5*i_on_ua rise=1
+meas tran lsb_half_time when lsb_ua=0.5*lsb_on_ua rise=1
+let skew_ns = (msb_half_time - lsb_half_time)*1e9
+print skew_ns
+.endc
+
+.end

@@ -1,0 +1,46 @@
+* Pendith whole circuit at midscale with dither
+.include ../circuits/pendith.sp
+
+* Supply and reference
+vsupply vdd 0 {vdd}
+ireference 0 iref 10u
+rreference iref 0 10meg
+creference iref 0 1p
+
+* Clock at 16 MHz with 1 ns edges
+vclock clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+rclock clock_source clk 50
+
+* Reset held from time zero, released at 0.3 us
+vreset reset_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
+rreset reset_source rst_n 1k
+
+* Dither on, code 256
+rdither vdd dither_en 1k
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rcode3 code3 0 1k
+rcode4 code4 0 1k
+rcode5 code5 0 1k
+rcode6 code6 0 1k
+rcode7 code7 0 1k
+rcode8 vdd code8 1k
+
+xdut clk rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8 iref out ovr vdd 0 pendith
+
+* Rated load, the SoC's driver input
+cload out 0 10p
+rload out 0 100k
+
+.control
+save v(out) v(xdut.xcore.vcm) i(vsupply)
+tran 5n 5.3u 0 5n
+let out = v(out)
+let vcm = v(xdut.xcore.vcm)
+let supply = i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata whole_mid.txt out vcm supply
+.endc
+.end

@@ -1,0 +1,32 @@
+* Pendith two-stage Miller op-amp
+
+.subckt pendith_opamp inp inn out vbamp vdd vss cc=2p rz=2k
+
+* Size the Miller cap as a square cmim plate and the nulling resistor as a 1 um rppd strip
+* (260 ohm/sq and about 35 ohm at each head), so each instance sets cc and rz in ohms and farads.
+.param ccside = {sqrt(cc / 1.5e-3)}
+.param rzlength = {max(rz - 70, 26) / 260 * 1.006e-6}
+
+* input pair
+* Long channel keeps Vt near 0.2 V for a 0.45 V common mode and doubles the NMOS output resistance.
+XM1 n1 inn tail vss sg13_lv_nmos w=40u l=4u ng=8
+XM2 n2 inp tail vss sg13_lv_nmos w=40u l=4u ng=8
+
+* tail, 4 bias units (20 uA)
+XM5 tail vbamp vss vss sg13_lv_nmos w=8u l=1u ng=4
+
+* mirror load
+* Wide so its Vsg stays low and the pair keeps saturation at a 0.85 V common mode
+XM3 n1 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XM4 n2 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+
+* output stage
+* W/L five times the load's, so 50 uA flows at balance and 300 uA fits in 0.25 V of Vsd
+XM6 out n2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
+XM7 out vbamp vss vss sg13_lv_nmos w=20u l=1u ng=10
+
+* compensation
+XRZ n2 nz vss rppd w=1u l={rzlength} b=0
+XCC nz out cap_cmim w={ccside} l={ccside}
+
+.ends pendith_opamp

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The table keeps each finding, its fix and the run that covers it. A covering run marked *not built yet* does not exist in the project today, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - R1
+     - The row thd_gain holds every one of 20 seeds to a 6 dB gain, while seeds near the quantization floor of the test tone gain less. The specification holds the bar on the seed worst without dither.
+     - Serious
+     - The locked row keeps its bar and stays pending with a reason that starts with 'tool:'. A short project check reads each seed's thd_plain and thd_gain from the sign-off tables and judges the seed worst without dither at each corner.
+     - The model bench and that check (not built yet)
+   * - R2
+     - Once the array is drawn, a fault planted in the array schematic reaches LVS only and moves no figure of the model.
+     - Serious
+     - The circuit fault that must move the model crosses channel A's bit lines 6 and 7 in ``pendith_dac``, which is never drawn.
+     - A fault entry on the thd row (not built yet)
+   * - R3
+     - Moving one unit out of its common-centroid place keeps every connection, so LVS still matches.
+     - Serious
+     - The layout fault straps one unit's drain to the neighbouring bit line.
+     - A fault entry on the array's LVS (not built yet)
+   * - R4
+     - One compensation for both loops leaves the TIA loop with so much margin that a shorted nulling resistor is not seen, and can cost the TIA loop at code 510.
+     - Serious
+     - The Miller capacitor and nulling resistor are instance parameters of ``pendith_opamp``, set for each loop. tia_ac runs at codes 0 and 510 and reports the worse. filter_ac carries the rated load.
+     - tia_ac and filter_ac at every corner. The fault on the filter's nulling resistor is not built yet.
+   * - R5
+     - The CI time was underestimated, mainly the filter settling of the tone bench and the device count of the midscale bench.
+     - Serious
+     - The tone bench runs the logic in d_cosim, both whole-circuit benches allow 45 minutes, and faults are aimed at short rows.
+     - The measured CI wall time in the README
+   * - m1
+     - The test tone alone has a quantization floor near -73.5 dBc at the filter output, not -78 dBc.
+     - Minor
+     - The model's long records add a TPDF dither of 1 LSB to the tone. The transistor runs keep the plain tone.
+     - The model bench (not built yet)
+   * - m2
+     - A code register that resets to 0 sends a = b = 0 at the first edge after release.
+     - Minor
+     - Reset loads x = 256 and a = b = 128. whole_mid measures from 3 us after release.
+     - RTL. The logic_tb case is not built yet.
+   * - m3
+     - At code 511, b computed from the clamped a wraps to 0.
+     - Minor
+     - b is taken from the unclamped a, then both are clamped.
+     - RTL. The logic_tb case is not built yet.
+   * - m4
+     - Code 127 fits at every phase yet was to be flagged, and the clamp at 511 with dither off was silent.
+     - Minor
+     - ovr is asserted whenever a clamp acts.
+     - RTL. The logic_tb case is not built yet.
+   * - m5
+     - The follower's gain error and the TIA's code-dependent offset were missing from the model.
+     - Minor
+     - The block runs fit the filter's DC gain and offset and the TIA's transfer with a quadratic.
+     - agreement (not built yet)
+   * - m6
+     - a0..a7 named both the array drains and the logic outputs.
+     - Minor
+     - The array's ports are da0..da7 and db0..db7.
+     - The schematics
+   * - m7
+     - With mismatch the static residual reaches 0.9 LSB before the filter and 0.16 LSB after it at the fast corner.
+     - Minor
+     - Budget corrected. The model bench prints each seed's residual.
+     - The model bench (not built yet)
+   * - m8
+     - The CPU time a clock was measured without the array.
+     - Minor
+     - About 10 s a clock is budgeted with it.
+     - The CPU times in the README
