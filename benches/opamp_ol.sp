@@ -14,7 +14,7 @@ XMB vbamp vbamp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 * The 1 GH choke closes the loop at DC only, so the operating point is the follower's.
 VIN in 0 dc {vcmin} ac 1
 RIN in inp 1k
-XOL inp inn out vbamp vdd 0 pendith_opamp cc=5p rz=3k
+XOL inp inn out vbamp vdd 0 pendith_opamp cc=3p rz=2.7k
 LFB out inn 1e9
 CFB inn 0 1
 CL out 0 10p
@@ -23,7 +23,7 @@ RL out 0 100k
 * follower sourcing 300 uA
 VFOL fin 0 dc {vcmin}
 RFIN fin fp 1k
-XFOL fp fout fout vbamp vdd 0 pendith_opamp cc=5p rz=3k
+XFOL fp fout fout vbamp vdd 0 pendith_opamp cc=3p rz=2.7k
 ISRC fout 0 300u
 
 .control
@@ -44,12 +44,12 @@ let gbw_mhz = gbw_hz / 1e6
 let pm_deg = 180 + ph_ugf
 print gain_db gbw_mhz pm_deg
 
-dc vfol 0.4 1.0 0.005
+dc vfol 0.4 1.3 0.005
 let ferr = v(fout) - v(fp)
 meas dc swing_v find v(fout) when ferr=-0.01 fall=1
-meas dc err850_mv find ferr at=0.85
-let err850 = err850_mv * 1e3
-print swing_v err850
+meas dc err850_v find ferr at=0.85
+let err850_mv = err850_v * 1e3
+print swing_v err850_mv
 .endc
 
 .end

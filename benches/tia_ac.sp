@@ -48,11 +48,12 @@ cload out 0 10p
 rload out 0 100k
 
 .control
-save v(drive) v(vtia) vinject#branch vdd
+save v(drive) v(vtia) v(iout) v(vcm) vinject#branch vdd
 
 * measure the supply, for the code 510 level
 op
 let vhigh = v(vdd)
+set vhigh = "$&vhigh"
 
 * inject at code 0
 alter vinject acmag = 1
@@ -64,16 +65,24 @@ alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 50 1k 1g
 let ti = vinject#branch / (1 - vinject#branch)
-let tv = $voltageplot.tv
+let tv = {$voltageplot}.tv
 let loopgain = (tv * ti - 1) / (tv + ti + 2)
 let gain = vdb(loopgain)
 let phase = 180 / pi * cph(loopgain)
 meas ac ugf0_hz when gain=0
 meas ac phase0 find phase when gain=0
 meas ac gain0_db find gain at=1k
+let pm0_deg = 180 + phase0
+let ugf0_mhz = ugf0_hz / 1e6
+print pm0_deg ugf0_mhz
+set pm0 = "$&pm0_deg"
 
 * inject at code 510
-alter vcode dc = $&vhigh
+alter vcode dc = $vhigh
+op
+let vtia510_v = v(vtia)
+let error510_mv = (v(iout) - v(vcm)) * 1e3
+print vtia510_v error510_mv
 alter vinject acmag = 1
 alter iinject acmag = 0
 ac dec 50 1k 1g
@@ -83,21 +92,23 @@ alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 50 1k 1g
 let ti = vinject#branch / (1 - vinject#branch)
-let tv = $voltageplot.tv
+let tv = {$voltageplot}.tv
 let loopgain = (tv * ti - 1) / (tv + ti + 2)
 let gain = vdb(loopgain)
 let phase = 180 / pi * cph(loopgain)
 meas ac ugf510_hz when gain=0
 meas ac phase510 find phase when gain=0
 meas ac gain510_db find gain at=1k
+let pm510_deg = 180 + phase510
+let ugf510_mhz = ugf510_hz / 1e6
+print pm510_deg ugf510_mhz
 
 * report the worse code
-let pm0_deg = 180 + phase0
-let pm510_deg = 180 + phase510
-let pm_deg = min(pm0_deg, pm510_deg)
-let ugf0_mhz = ugf0_hz / 1e6
-let ugf510_mhz = ugf510_hz / 1e6
-print pm0_deg pm510_deg pm_deg ugf0_mhz ugf510_mhz
+let pm_deg = pm510_deg
+if $pm0 < pm510_deg
+  let pm_deg = $pm0
+end
+print pm_deg
 .endc
 
 .end

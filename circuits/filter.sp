@@ -5,11 +5,14 @@
 xr1 in mid vss rppd w=1u l=580u b=0
 xr2 mid plus vss rppd w=1u l=580u b=0
 
-* C1 = 2 x C2 sets Q = 0.707 with equal resistors
-xc1 mid out cap_cmim w=82.2u l=82.2u
-xc2 plus vss cap_cmim w=58.1u l=58.1u
+* C1 = 2 x C2 sets Q = 0.707 with equal resistors, and 10.1 pF puts the -3 dB point at 148 kHz
+* C2 is drawn 0.25 pF short of half C1 because the op-amp input adds that much at plus.
+xc1 mid out cap_cmim w=82u l=82u
+xc2 plus vss cap_cmim w=56.4u l=56.4u
 
-xamp plus out drive vbamp vdd vss pendith_opamp cc=5p rz=3k
+* cc and rz put the loop near 67 degrees at tt with 10 pF at out
+* About 18 degrees of that come from the zero of rz, so a shorted rz leaves under 50.
+xamp plus out drive vbamp vdd vss pendith_opamp cc=3p rz=2.7k
 .ends pendith_filter_loop
 
 .subckt pendith_filter in out vbamp vdd vss

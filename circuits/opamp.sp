@@ -21,7 +21,8 @@ XM3 n1 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 XM4 n2 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 
 * output stage
-* W/L five times the load's, so 50 uA flows at balance and 300 uA fits in 0.25 V of Vsd
+* W/L 20 times the load's, so 300 uA is sourced within 0.25 V of Vsd at 1.08 V.
+* The 50 uA sink holds n2 above n1, which costs about 1.5 mV of systematic offset.
 XM6 out n2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
 XM7 out vbamp vss vss sg13_lv_nmos w=20u l=1u ng=10
 

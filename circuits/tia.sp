@@ -2,7 +2,8 @@
 
 * Loop body with the op-amp output on its own port, so a testbench can break the loop there.
 .subckt pendith_tia_loop iout vcm vtia drive vbamp vdd vss
-xamp vcm iout drive vbamp vdd vss pendith_opamp cc=2p rz=3k
+* cc and rz put the loop near 67 degrees at tt with the filter input as load
+xamp vcm iout drive vbamp vdd vss pendith_opamp cc=2p rz=2k
 
 * Rf is 1.18 kohm, 1 LSB of 0.5 uA is 0.59 mV at vtia
 xrf vtia iout vss rppd w=2u l=8.83u b=0
