@@ -15,6 +15,9 @@ xbias iref vbu vbamp vcm vdd 0 pendith_bias
 * Hold iout where the TIA holds it.
 vout iout 0 {0.46*vdd}
 
+* Hold the dump node where its follower holds it.
+vdump dump 0 {0.46*vdd}
+
 va0 a0 0 0
 va1 a1 0 0
 va2 a2 0 0
@@ -32,7 +35,7 @@ vb5 b5 0 0
 vb6 b6 0 0
 vb7 b7 0 0
 
-xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout vdd 0 pendith_dac
+xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout dump vdd 0 pendith_dac
 
 .control
 set wr_singlescale

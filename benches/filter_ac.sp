@@ -4,6 +4,7 @@ Pendith filter response and loop gain
 .include ../circuits/dac.sp
 .include ../circuits/tia.sp
 .include ../circuits/filter.sp
+.include ../circuits/dump.sp
 
 vsupply vdd 0 {vdd}
 
@@ -33,7 +34,8 @@ rb5 0 b5 1k
 rb6 0 b6 1k
 rb7 vdd b7 1k
 
-xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout vdd 0 pendith_dac
+xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout dump vdd 0 pendith_dac
+xdump vcm dump vbamp vdd 0 pendith_dump
 
 * AC stimulus at the summing node
 * The current source has no DC and sits beside the DAC's own output, so it acts as a small code step.

@@ -15,17 +15,18 @@ xbias iref vbu vbamp vcm vdd 0 pendith_bias
 
 * Sink the most significant bit's 128 units through its switch.
 xunits d vbu 0 pendith_unit128
-xswitch d ctl iout vdd vdd 0 pendith_switch w=38.4u
+xswitch d ctl iout dump vdd 0 pendith_switch w=38.4u
 cwire d 0 100f
 
 * Compare the timing with the least significant bit on the same ctl.
 xunit lsbd vbu 0 pendith_unit1
-xlsbswitch lsbd ctl lsbout vdd vdd 0 pendith_switch w=0.3u
+xlsbswitch lsbd ctl lsbout dump vdd 0 pendith_switch w=0.3u
 cwirelsb lsbd 0 30f
 
-* Hold both outputs where the TIA holds iout.
+* Hold both outputs where the TIA holds iout, and the dump node where its follower holds it.
 vout iout 0 {0.46*vdd}
 vlsbout lsbout 0 {0.46*vdd}
+vdump dump 0 {0.46*vdd}
 
 * Drive ctl from a kit buffer, as the flip-flops do.
 vedge edge 0 pwl(0 0 20n 0 20.1n {vdd} 70n {vdd} 70.1n 0)

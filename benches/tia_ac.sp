@@ -4,6 +4,7 @@ Pendith TIA loop gain
 .include ../circuits/dac.sp
 .include ../circuits/tia.sp
 .include ../circuits/filter.sp
+.include ../circuits/dump.sp
 
 vsupply vdd 0 {vdd}
 
@@ -34,7 +35,8 @@ rb5 code b5 1k
 rb6 code b6 1k
 rb7 code b7 1k
 
-xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout vdd 0 pendith_dac
+xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout dump vdd 0 pendith_dac
+xdump vcm dump vbamp vdd 0 pendith_dump
 
 * TIA with the loop broken at the op-amp output
 * vinject and iinject are the two injections of the double-injection method, both zero at DC.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The table keeps each finding, its fix and the run that covers it. A covering run marked *not built yet* does not exist in the project today, and its row stands in ``signoff/pending``.
+The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The table keeps each finding, its fix and the run that covers it. A covering run marked *not built yet* does not exist in the project today, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +37,11 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Serious
      - The tone bench runs the logic in d_cosim, both whole-circuit benches allow 45 minutes, and faults are aimed at short rows.
      - The measured CI wall time in the README
+   * - R6
+     - The plan checks the model against the transistors with dither off. With dither on, every bit that turns on moves the charge of its common node, which sits 0.2 V higher while the bit is steered to a dump node at vdd, out of the summing node. The mean output then moves with the dither in a way that the model does not carry.
+     - Serious
+     - The dump node is held at vcm by a follower (``pendith_dump``), so the common node sits at the same voltage in both switch states. Its loop has its own phase margin row.
+     - dither_charge at codes 128, 256 and 383 (typical corner), dump_ac. The dithered agreement run is not built yet.
    * - m1
      - The test tone alone has a quantization floor near -73.5 dBc at the filter output, not -78 dBc.
      - Minor
