@@ -48,6 +48,9 @@ cload_b6 b6 0 5f
 cload_b7 b7 0 5f
 cload_ovr ovr 0 5f
 
+* Tighten the absolute tolerances for this bench. With the defaults, ngspice accepts loosely converged steps inside the flip-flops and then stops with 'timestep too small' at a later clock edge.
+.option vntol=1e-7 abstol=1e-13
+
 .control
 save vdd a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 ovr vsupply#branch
 tran 0.5n 2.6u 0 2n
