@@ -11,12 +11,12 @@ The array_dc bench reads a unit current of 0.513 to 0.520 uA at the typical corn
 Bit skew over its budget
 ------------------------
 
-The switch_tran bench shows the bit-7 switch 0.39 ns later than the bit-0 switch at the typical corner, against a budget of 0.2 ns. The drivers scale with the switch width, but the wire load estimated on the bit-7 line is larger. The skew adds to the glitch at the major carry. It is left open until the array is drawn and the real wire loads are known.
+The switch_tran bench shows the bit-7 switch 0.30 ns later than the bit-0 switch at the typical corner (0.39 ns with the dump node at vdd), against a budget of 0.2 ns. The drivers scale with the switch width, but the wire load estimated on the bit-7 line is larger. The skew adds to the glitch at the major carry. It is left open until the array is drawn and the real wire loads are known.
 
-Midscale bench stops at 4.53 us
--------------------------------
+Midscale bench stops at a clock edge
+------------------------------------
 
-whole_mid stopped at the typical corner with "timestep too small" at 4.53 us, naming the node iref. The stop repeats at the same time point, 0.4 ns after a rising clock edge. See the entry below on its cause and fix.
+whole_mid stopped at the typical corner with "timestep too small" at 4.53 us, naming the node iref. The logic on transistors alone (logic_tran) stopped the same way at 0.78 us, naming clk, so the core was not the cause. Every stop fell 0.3 to 0.7 ns into a clock edge, and the node named is only the first one that ngspice checks. Changing the integration method, reltol, gmin, itl4, rshunt, the solver or the tie cell moved the stop in time but did not remove it. With vntol = 1e-7 V and abstol = 1e-13 A, ngspice no longer accepts loosely converged steps inside the flip-flops, and logic_tran ran its whole 2.6 us. Both benches with the logic on transistors now set these two options in the deck, at the cost of about 13 s of CPU a clock for the logic alone.
 
 Clock read twice in the tone bench
 ----------------------------------
@@ -26,9 +26,22 @@ In the first cut of whole_tone the logic in d_cosim sent unknown outputs after r
 Mean output moves with the dither
 ---------------------------------
 
-A bit that is steered to the dump node at vdd holds its common node near 0.75 V, and near 0.54 V when steered to the summing node. At each turn-on the common node is discharged by the unit sources, so less current is drawn from the summing node for a moment and the TIA output falls. The charge is not returned at turn-off, because the dump side then recharges the node. See the dither_charge bench for the measured shift.
+A bit that was steered to a dump node at vdd held its common node near 0.75 V, and near 0.54 V when steered to the summing node. At each turn-on the unit sources discharged the common node, so less current was drawn from the summing node for a moment and the TIA output fell. The charge was not returned at turn-off, because the dump side recharged the node. The dither_charge bench (typical corner, schematic) measured the mean TIA output with dither on against dither off:
 
-Tone distortion above the static transfer
------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-The static transfer of the whole core (operating points at nine codes from 128 to 383, dither off) predicts a second harmonic near -68 dBc, while whole_tone read -56.4 dBc for the second harmonic at the typical corner. The difference is dynamic and depends on the code, which points at the switch charge of the entry above.
+   * - Code
+     - Dump node at vdd
+     - Dump node held at vcm
+   * - 128
+     - -1.39 LSB
+     - 0.079 LSB
+   * - 256
+     - -1.46 LSB
+     - 0.034 LSB
+   * - 383
+     - -1.02 LSB
+     - 0.008 LSB
+
+The shift is not the same at every code, so it also bent the transfer: whole_tone read -56.1 dBc at the typical corner with the second harmonic at -56.5 dBc, while the static transfer of the core (operating points at nine codes from 128 to 383, run by hand outside the benches) predicts a second harmonic near -68 dBc. The fix is a follower (``pendith_dump``, a third instance of ``pendith_opamp`` with 5 pF on its output) that holds the dump node at vcm, so the common node sits within a few millivolts of the same voltage in both switch states (switch_tran). With it, whole_tone reads -64.3 dBc at the typical corner. The follower adds about 70 uA of supply current. Its loop margin is the row pm_dump of the project's configuration, run by dump_ac at codes 0 and 510, and the shift is the row dither_shift.

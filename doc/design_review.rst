@@ -82,3 +82,39 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Minor
      - About 10 s a clock is budgeted with it.
      - The CPU times in the README
+
+Loop margins
+------------
+
+The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/pendith.toml BENCH --corner CORNER``. tia_ac and dump_ac report the worse of codes 0 and 510.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - tt
+     - slow
+     - fast
+   * - pm_tia (deg)
+     - tia_ac
+     - 67.4
+     - 71.2
+     - 63.4
+   * - pm_filter (deg)
+     - filter_ac
+     - 68.7
+     - 74.3
+     - 62.8
+   * - f3db (kHz)
+     - filter_ac
+     - 148.2
+     - 123.7
+     - 179.7
+   * - pm_dump (deg)
+     - dump_ac
+     - 72.7
+     - 76.8
+     - 67.9
+
+With the filter's nulling resistor shorted, filter_ac read 48.7 degrees at the typical corner. That planted fault is not a fault entry yet, and it has not been run at the slow and fast corners.
