@@ -117,4 +117,4 @@ The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/
      - 76.8
      - 67.9
 
-With the filter's nulling resistor shorted, filter_ac read 48.7 degrees at the typical corner. That planted fault is not a fault entry yet, and it has not been run at the slow and fast corners.
+With the filter's nulling resistor shorted, filter_ac read 48.7 degrees at the typical corner, in a run made while the resistor was still 2.7 kohm. That planted fault is not a fault entry yet, and it has not been run at the slow and fast corners.
