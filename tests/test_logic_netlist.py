@@ -14,7 +14,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 GATES = CASES / "logic_gates.json"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-needs_kit = pytest.mark.skipif(not KIT_SPICE.is_file(), reason="sg13g2 cell netlists not found under PDK_ROOT")
+
+
+def kit_spice():
+    """The kit's cell netlists, which a pin-order test must read, so their absence fails."""
+    assert KIT_SPICE.is_file(), f"the sg13g2 cell netlists are missing at {KIT_SPICE}"
+    return KIT_SPICE
 
 
 def run(netlist, library, output, top="gates", ports=None):
@@ -65,15 +70,14 @@ EXPECTED = {
 }
 
 
-@needs_kit
 def test_gates_follow_the_kit_pin_order(tmp_path):
-    text = convert(tmp_path, KIT_SPICE)
+    text = convert(tmp_path, kit_spice())
     assert wiring_errors(text, EXPECTED) == []
     assert "xu_inv inverted a vdd vss sg13g2_inv_1" in text.splitlines()
 
 
-@needs_kit
 def test_swapped_library_pins_are_caught(tmp_path):
+    kit_spice()
     text = convert(tmp_path, CASES / "logic_swapped.spice")
     errors = wiring_errors(text, EXPECTED)
     assert sorted(errors) == ["xu_inv.A on inverted, expected a", "xu_inv.Y on a, expected inverted"]
