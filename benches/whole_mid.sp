@@ -33,8 +33,8 @@ xdut clk rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8 i
 cload out 0 10p
 rload out 0 100k
 
-* Tighten the absolute tolerances for this bench. With the defaults, ngspice accepts loosely converged steps inside the flip-flops and then stops with 'timestep too small' at a later clock edge.
-.option vntol=1e-7 abstol=1e-13
+* Tighten the tolerances for this bench. With looser ones, ngspice accepts loosely converged steps inside the flip-flops and then stops with 'timestep too small' at a later clock edge or at the reset release.
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 save v(out) v(xdut.xcore.vcm) i(vsupply)
