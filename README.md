@@ -21,7 +21,20 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice by `signoff sim signoff/pendith.toml BENCH --corner CORNER`. Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Bench | From |
+|---|---|---|---|---|---|---|
+| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -64.3 | -62.1 | -62.7 | whole_tone | schematic, logic as gate-level netlist in d_cosim |
+| inl: static INL of each channel, worst of 20 seeds | at most 1.0 LSB | 0.200 | 0.282 | 0.174 | array_dc | schematic |
+| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 67.4 | 71.2 | 63.4 | tia_ac | schematic |
+| pm_filter: filter buffer loop | at least 60 deg | 68.7 | 74.3 | 62.8 | filter_ac | schematic |
+| f3db: filter -3 dB frequency | 110 to 200 kHz | 148.2 | 123.7 | 179.7 | filter_ac | schematic |
+| pm_dump: dump node follower loop (project row) | at least 60 deg | 72.7 | 76.8 | 67.9 | dump_ac | schematic |
+| dither_shift: mean move when the dither starts (project row) | at most 0.25 LSB | 0.079 | 0.146 | DITHER_FAST | dither_charge | schematic, logic in d_cosim |
+| residual, power | 0.5 LSB, 1.8 mW | MID_TT | MID_SLOW | MID_FAST | whole_mid | schematic, logic on transistors |
+| thd, thd_gain, agreement | | not built | | | model, agreement | model |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | not built | | | logic_tb, logic_flow | RTL, routed logic |
+
+The tone figures are one period of the plain test tone after 12 us of settling, taken from `whole_tone.txt` by `scripts/spectrum.py thd`.
 
 ## Running it
 
