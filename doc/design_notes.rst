@@ -16,7 +16,7 @@ The switch_tran bench shows the bit-7 switch 0.30 ns later than the bit-0 switch
 Midscale bench stops at a clock edge
 ------------------------------------
 
-whole_mid stopped at the typical corner with "timestep too small" at 4.53 us, naming the node iref. The logic on transistors alone (logic_tran) stopped the same way at 0.78 us, naming clk, so the core was not the cause. Every stop fell 0.3 to 0.7 ns into a clock edge, and the node named is only the first one that ngspice checks. Changing the integration method, reltol, gmin, itl4, rshunt, the solver or the tie cell moved the stop in time but did not remove it. With vntol = 1e-7 V and abstol = 1e-13 A, ngspice no longer accepts loosely converged steps inside the flip-flops, and logic_tran ran its whole 2.6 us. Both benches with the logic on transistors now set these two options in the deck, at the cost of about 13 s of CPU a clock for the logic alone.
+whole_mid stopped at the typical corner with "timestep too small" at 4.53 us, naming the node iref. The logic on transistors alone (logic_tran) stopped the same way at 0.78 us, naming clk, so the core was not the cause. Every stop fell 0.3 to 0.7 ns into a clock edge, and the node named is only the first one that ngspice checks. Changing the integration method, reltol, gmin, itl4, rshunt, the solver or the tie cell moved the stop in time but did not remove it. With vntol = 1e-7 V and abstol = 1e-13 A, ngspice no longer accepts loosely converged steps inside the flip-flops, and logic_tran ran its whole 2.6 us. logic_tran now sets these two options in its deck, at the cost of about 13 s of CPU a clock for the logic alone. whole_mid still stopped at 1.875 us at the typical corner with them, at the start of a falling clock edge, and with vntol = 1e-8 V and abstol = 1e-14 A as well. A maximum step of 2 ns made it stop at the reset release instead. Only reltol = 1e-5 carried a 2 us run of whole_mid past that edge, at about 27 s of CPU a clock, so the whole 5.3 us (85 clocks) runs past the bench's 45 minutes at every corner. The rows residual and power stay open until the bench runs in its time.
 
 Clock read twice in the tone bench
 ----------------------------------

@@ -29,12 +29,12 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | pm_filter: filter buffer loop | at least 60 deg | 68.7 | 74.3 | 62.8 | filter_ac | schematic |
 | f3db: filter -3 dB frequency | 110 to 200 kHz | 148.2 | 123.7 | 179.7 | filter_ac | schematic |
 | pm_dump: dump node follower loop (project row) | at least 60 deg | 72.7 | 76.8 | 67.9 | dump_ac | schematic |
-| dither_shift: mean move when the dither starts (project row) | at most 0.25 LSB | 0.079 | 0.146 | DITHER_FAST | dither_charge | schematic, logic in d_cosim |
-| residual, power | 0.5 LSB, 1.8 mW | MID_TT | MID_SLOW | MID_FAST | whole_mid | schematic, logic on transistors |
+| dither_shift: mean move when the dither starts (project row) | at most 0.25 LSB | 0.079 | 0.146 | 0.172 | dither_charge | schematic, logic in d_cosim |
+| residual, power | 0.5 LSB, 1.8 mW | not measured | not measured | not measured | whole_mid | schematic, logic on transistors |
 | thd, thd_gain, agreement | | not built | | | model, agreement | model |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | not built | | | logic_tb, logic_flow | RTL, routed logic |
 
-The tone figures are one period of the plain test tone after 12 us of settling, taken from `whole_tone.txt` by `scripts/spectrum.py thd`.
+whole_mid runs past its 45 minutes at every corner (see the design notes), so the residual and power rows are open. The tone figures are one period of the plain test tone after 12 us of settling, taken from `whole_tone.txt` by `scripts/spectrum.py thd`.
 
 ## Running it
 
