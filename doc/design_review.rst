@@ -36,7 +36,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - The CI time was underestimated, mainly the filter settling of the tone bench and the device count of the midscale bench.
      - Serious
      - The tone bench runs the logic in d_cosim, both whole-circuit benches allow 45 minutes, and faults are aimed at short rows.
-     - The measured CI wall time in the README
+     - The measured CI wall time in the README: 45.9 minutes on 8 cores, set by whole_mid, which runs past its 45 minutes at every corner and stays open
    * - R6
      - The plan checks the model against the transistors with dither off. With dither on, every bit that turns on moves the charge of its common node, which sits 0.2 V higher while the bit is steered to a dump node at vdd, out of the summing node. The mean output then moves with the dither in a way that the model does not carry.
      - Serious

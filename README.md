@@ -19,17 +19,17 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice by `signoff sim signoff/pendith.toml BENCH --corner CORNER`. Rows that are not met, or not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice by `signoff run signoff/pendith.toml` in one full CI run of `.ci/run` on a clean clone on this machine. The slow and fast figures of dither_shift come from `signoff sim signoff/pendith.toml dither_charge --corner slow` (and fast), because CI runs that row at the typical corner only. Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
-| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -64.3 | -62.1 | -62.7 | whole_tone | schematic, logic as gate-level netlist in d_cosim |
+| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -64.3 | -62.0 | -62.7 | whole_tone | schematic, logic as gate-level netlist in d_cosim |
 | inl: static INL of each channel, worst of 20 seeds | at most 1.0 LSB | 0.200 | 0.282 | 0.174 | array_dc | schematic |
 | pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 67.4 | 71.2 | 63.4 | tia_ac | schematic |
 | pm_filter: filter buffer loop | at least 60 deg | 68.7 | 74.3 | 62.8 | filter_ac | schematic |
-| f3db: filter -3 dB frequency | 110 to 200 kHz | 148.2 | 123.7 | 179.7 | filter_ac | schematic |
+| f3db: filter -3 dB frequency | 110 to 200 kHz | 148.2 | 123.7 | 179.8 | filter_ac | schematic |
 | pm_dump: dump node follower loop (project row) | at least 60 deg | 72.7 | 76.8 | 67.9 | dump_ac | schematic |
-| dither_shift: mean move when the dither starts (project row) | at most 0.25 LSB | 0.079 | 0.146 | 0.172 | dither_charge | schematic, logic in d_cosim |
+| dither_shift: mean move when the dither starts (project row) | at most 0.25 LSB | 0.068 | 0.146 | 0.172 | dither_charge | schematic, logic in d_cosim |
 | residual, power | 0.5 LSB, 1.8 mW | not measured | not measured | not measured | whole_mid | schematic, logic on transistors |
 | thd, thd_gain, agreement | | not built | | | model, agreement | model |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | not built | | | logic_tb, logic_flow | RTL, routed logic |
@@ -68,4 +68,12 @@ make test
 
 ## CI time
 
-CI_TIME
+One full run of `.ci/run` on a clean clone, on this machine's 8 cores with an empty HOME, took 2752 s (45.9 minutes), of which `signoff run` took 2745 s. The run is set by the whole-circuit benches, which signoff runs side by side:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| whole_tone (wall time, ngspice and the Icarus thread) | 34.7 min | 34.4 min | 33.8 min |
+| whole_mid | stopped at 45 min | stopped at 45 min | stopped at 45 min |
+| dither_charge | 11.4 min | not run in CI | not run in CI |
+
+The run passes 45 minutes because the three whole_mid runs use their whole 45 minutes each. To keep the tone runs inside their own 45 minutes, CI runs the dither_shift row at the typical corner only, since every d_cosim run holds two cores.
