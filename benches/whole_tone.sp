@@ -25,7 +25,7 @@ alogic [clk_d rst_d] [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d b0_d b1_d b2_d b3_
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pendith_cosim.vvp"]
 
 * Drive the core from kit buffers, which stand in for the flip-flop outputs.
-* The bridge delay of 0.2 ns is the clock-to-output time of the flip-flops.
+* The d_cosim output delay is left at its default, so every bit moves after the same delay and only the buffers shape the edges.
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
 adrive [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_d]
 + [ad0 ad1 ad2 ad3 ad4 ad5 ad6 ad7 bd0 bd1 bd2 bd3 bd4 bd5 bd6 bd7] drive

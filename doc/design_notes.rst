@@ -33,7 +33,7 @@ A bit that was steered to a dump node at vdd held its common node near 0.75 V, a
 
    * - Code
      - Dump node at vdd
-     - Dump node held at vcm
+     - Dump node held at vcm (10 pF hold capacitor)
    * - 128
      - -1.39 LSB
      - 0.079 LSB
@@ -44,4 +44,19 @@ A bit that was steered to a dump node at vdd held its common node near 0.75 V, a
      - -1.02 LSB
      - 0.008 LSB
 
-The shift is not the same at every code, so it also bent the transfer: whole_tone read -56.1 dBc at the typical corner with the second harmonic at -56.5 dBc, while the static transfer of the core (operating points at nine codes from 128 to 383, run by hand outside the benches) predicts a second harmonic near -68 dBc. The fix is a follower (``pendith_dump``, a third instance of ``pendith_opamp`` with 5 pF on its output) that holds the dump node at vcm, so the common node sits within a few millivolts of the same voltage in both switch states (switch_tran). With it, whole_tone reads -64.3 dBc at the typical corner. The follower adds about 70 uA of supply current. Its loop margin is the row pm_dump of the project's configuration, run by dump_ac at codes 0 and 510, and the shift is the row dither_shift.
+The shift is not the same at every code, so it also bent the transfer: whole_tone read -56.1 dBc at the typical corner with the second harmonic at -56.5 dBc, while the static transfer of the core (operating points at nine codes from 128 to 383, run by hand outside the benches) predicts a second harmonic near -68 dBc. The fix is a follower (``pendith_dump``, a third instance of ``pendith_opamp`` with a hold capacitor on its output) that holds the dump node at vcm, so the common node sits within a few millivolts of the same voltage in both switch states (switch_tran). With it, whole_tone reads -64.3 dBc at the typical corner. The follower adds about 70 uA of supply current. Its loop margin is the row pm_dump of the project's configuration, run by dump_ac at codes 0 and 510, and the shift is the row dither_shift. With the final 5 pF hold capacitor (see below) the CI run read a worst shift of 0.068 LSB at the typical corner.
+
+Follower margin at code 510
+---------------------------
+
+With a 10 pF hold capacitor, dump_ac read 62.5 degrees at code 510 against 81.8 degrees at code 0 (typical corner). At code 510 the follower sources almost no current, so its PMOS output stage runs at the 50 uA of the sink alone, and the output pole with 10 pF moved close to the crossover. The hold capacitor is now 5 pF, which gives 72.7 degrees at the typical corner and 67.9 degrees at the fast corner, and still holds the dither shift to 0.068 LSB.
+
+Loop bench printed no margin
+----------------------------
+
+The first tia_ac printed "not measured". The deck read ``$voltageplot.tv`` as one variable name, read the supply after the operating-point plot was gone, and compared margins from plots in which the measured values no longer existed. The deck now writes ``{$voltageplot}.tv``, stores the supply and the first margin with ``set``, and picks the worse margin with ``if``. The double-injection formula was checked on a loop of known gain 31.25.
+
+Filter corner below 148 kHz
+---------------------------
+
+With C1 = 2 x C2 drawn exactly, filter_ac read 140 kHz at the typical corner. The op-amp's input adds about 0.23 pF at the plus node, in parallel with C2, which lowers the corner and raises Q. C2 is now drawn that much short (56.4 um square) and C1 is 82 um square, which gives 148.2 kHz.
