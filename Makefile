@@ -3,14 +3,20 @@
 SIGNOFF_CONFIG := signoff/pendith.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic test tone mid signoff pending clean
+.PHONY: all logic layout test tone mid signoff pending clean
 
 all: logic
 
 # Synthesise the logic and write its netlists
 logic:
 	bash scripts/logic/build.sh
+
+# Draw the unit array from the kit's PCells
+layout:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py
 
 # Run the project's own tests
 test:
