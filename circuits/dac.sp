@@ -25,38 +25,23 @@ xswb5 db5 b5 iout dump vdd vss pendith_switch w=9.6u
 xswb6 db6 b6 iout dump vdd vss pendith_switch w=19.2u
 xswb7 db7 b7 iout dump vdd vss pendith_switch w=38.4u
 
-* estimated wire load
-cwirea0 da0 vss 30f
-* estimated wire load
-cwirea1 da1 vss 40f
-* estimated wire load
-cwirea2 da2 vss 50f
-* estimated wire load
-cwirea3 da3 vss 60f
-* estimated wire load
-cwirea4 da4 vss 70f
-* estimated wire load
-cwirea5 da5 vss 80f
-* estimated wire load
-cwirea6 da6 vss 90f
-* estimated wire load
-cwirea7 da7 vss 100f
-* estimated wire load
-cwireb0 db0 vss 30f
-* estimated wire load
-cwireb1 db1 vss 40f
-* estimated wire load
-cwireb2 db2 vss 50f
-* estimated wire load
-cwireb3 db3 vss 60f
-* estimated wire load
-cwireb4 db4 vss 70f
-* estimated wire load
-cwireb5 db5 vss 80f
-* estimated wire load
-cwireb6 db6 vss 90f
-* estimated wire load
-cwireb7 db7 vss 100f
+* Estimated loads of the wires from the array's edge to the switches only
+cwirea0 da0 vss 20f
+cwirea1 da1 vss 20f
+cwirea2 da2 vss 20f
+cwirea3 da3 vss 20f
+cwirea4 da4 vss 20f
+cwirea5 da5 vss 20f
+cwirea6 da6 vss 20f
+cwirea7 da7 vss 20f
+cwireb0 db0 vss 20f
+cwireb1 db1 vss 20f
+cwireb2 db2 vss 20f
+cwireb3 db3 vss 20f
+cwireb4 db4 vss 20f
+cwireb5 db5 vss 20f
+cwireb6 db6 vss 20f
+cwireb7 db7 vss 20f
 * estimated wire load
 cwireout iout vss 300f
 
