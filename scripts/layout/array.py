@@ -10,6 +10,7 @@ sys.path.append(str(KIT / "python"))
 sys.path.append(str(KIT / "python/pycell4klayout-api/source/python"))
 
 import klayout.db as db
+import klayout.lay as lay
 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -239,14 +240,12 @@ def main():
     size = top.dbbox()
     print(f"array.py: wrote {GDS.relative_to(ROOT)}, {size.width():.2f} x {size.height():.2f} um")
 
-    write_picture(layout, top)
+    write_picture()
     return 0
 
 
-def write_picture(layout, top):
+def write_picture():
     """Save a small picture of the array with the kit's layer colours."""
-    import klayout.lay as lay
-
     view = lay.LayoutView()
     view.load_layout(str(GDS), False)
     view.load_layer_props(str(KIT / "tech/sg13g2.lyp"))
