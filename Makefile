@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout test tone mid signoff pending clean
+.PHONY: all logic layout layout-picture test tone mid signoff pending clean
 
 all: logic
 
@@ -17,6 +17,10 @@ logic:
 # Draw the unit array from the kit's PCells
 layout:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py
+
+# Redraw the committed picture of the array, doc/pendith_array.png
+layout-picture:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py --picture
 
 # Run the project's own tests
 test:
@@ -31,11 +35,19 @@ mid: logic
 	signoff sim $(SIGNOFF_CONFIG) whole_mid --corner $(CORNER) -j $(JOBS)
 
 # Run every check of every configuration
-signoff: logic
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+# The configurations run side by side, because the array's own run is short
+# and would otherwise leave cores idle at the end of the main run.
+ARRAY_JOBS := $(shell [ $(JOBS) -gt 4 ] && echo 2 || echo 1)
+signoff: logic layout
+	@mkdir -p build
+	@echo "signoff run signoff/pendith_array.toml -j $(ARRAY_JOBS), log in build/signoff_array.log"
+	@signoff run signoff/pendith_array.toml -j $(ARRAY_JOBS) > build/signoff_array.log 2>&1 & array=$$!; \
+		echo "signoff run $(SIGNOFF_CONFIG) -j $(JOBS)"; \
+		signoff run $(SIGNOFF_CONFIG) -j $(JOBS); main_status=$$?; \
+		wait $$array; array_status=$$?; \
+		echo "signoff run signoff/pendith_array.toml"; cat build/signoff_array.log; \
+		echo "signoff: pendith exit $$main_status, pendith_array exit $$array_status"; \
+		[ $$main_status -eq 0 ] && [ $$array_status -eq 0 ]
 
 pending:
 	@cat signoff/pending

@@ -240,7 +240,9 @@ def main():
     size = top.dbbox()
     print(f"array.py: wrote {GDS.relative_to(ROOT)}, {size.width():.2f} x {size.height():.2f} um")
 
-    write_picture()
+    # Redraw the committed picture only when asked, so a build leaves doc/ alone
+    if "--picture" in sys.argv[1:]:
+        write_picture()
     return 0
 
 
