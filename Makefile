@@ -36,3 +36,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS_CONFIG := signoff/crossings/pendith_crossings.toml
+CROSSINGS_BENCHES := bias_op array_dc switch_tran opamp_ol tia_ac filter_ac dump_ac logic_tran
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+crossings: logic
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS)
