@@ -47,6 +47,10 @@ xdump vcm dump drive vbamp vdd 0 pendith_dump_loop
 vinject dump drive dc 0 ac 0
 iinject 0 dump dc 0 ac 0
 
+* Start every operating point with the dump node at vcm, where the follower holds it at every code.
+* Without it, the operating point at code 510 took about 5 minutes of gmin stepping at ss, 1.08 V and 0 C.
+.nodeset v(dump)={0.46*vdd}
+
 .control
 save v(drive) v(dump) vinject#branch vdd
 

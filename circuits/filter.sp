@@ -11,7 +11,7 @@ xc1 mid out cap_cmim w=82u l=82u
 xc2 plus vss cap_cmim w=56.4u l=56.4u
 
 * cc and rz put the loop near 69 degrees at tt and 63 at the fast corner with 10 pF at out
-* About 18 degrees of that come from the zero of rz, so a shorted rz leaves under 50.
+* About 18 degrees of that come from the zero of rz, so a shorted rz leaves 47 to 52 degrees over the corners.
 xamp plus out drive vbamp vdd vss pendith_opamp cc=3p rz=3k
 .ends pendith_filter_loop
 
