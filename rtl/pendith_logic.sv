@@ -13,6 +13,10 @@ module pendith_logic (
     localparam logic [4:0] PHASE_RISING_ZERO = 5'd8;
     localparam logic [4:0] PHASE_FALLING_ZERO = 5'd24;
 
+    // Reset two steps ahead of the rising zero, where dither_en has passed
+    // its synchroniser, so the dither starts at the fifth edge after release.
+    localparam logic [4:0] PHASE_RESET = 5'd6;
+
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [1:0] enable_sync;
@@ -62,7 +66,7 @@ module pendith_logic (
     // Advance phase, gate dither, register code and outputs
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            phase     <= PHASE_RISING_ZERO;
+            phase     <= PHASE_RESET;
             dither_on <= 1'b0;
             x         <= 9'd256;
             a         <= 8'd128;

@@ -169,14 +169,23 @@ module pendith_logic_tb;
         $display("reset: asserted mid-cycle");
         dither_en = 1'b1;
         repeat (60) step(500, x_used);
+        code = 9'd256;
         #10 rst_n = 1'b0;
         #1 expect_out(8'd128, 8'd128, 1'b0, "asynchronous reset");
         @(negedge clk);
+
+        // The dither starts at the fifth edge after release, so its first
+        // step appears at the sixth and every edge before it changes nothing.
+        $display("reset: release with dither enabled");
         rst_n = 1'b1;
-        repeat (3) begin
+        repeat (5) begin
             @(posedge clk);
             #1 expect_out(8'd128, 8'd128, 1'b0, "edges after second release");
         end
+        @(posedge clk);
+        #1 expect_out(8'd136, 8'd120, 1'b0, "first dither step after release");
+        @(posedge clk);
+        #1 expect_out(8'd144, 8'd112, 1'b0, "second dither step after release");
 
         $display("checks %0d, sum checks %0d, errors %0d", checks, range_checks, errors);
         if (errors != 0) $fatal(1, "FAIL");
