@@ -1,6 +1,7 @@
 * Pendith logic on transistors at code 256
 
-.include $ROOT/build/logic/pendith_logic.sp
+* The IP's clock tree comes with the top level
+.include ../circuits/pendith.sp
 
 * Supply
 vsupply vdd 0 {vdd}
@@ -25,7 +26,8 @@ rcode6 code6 0 10k
 rcode7 code7 0 10k
 rcode8 code8 vdd 10k
 
-xlogic clk rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8
+xclock clk clk_leaf0 clk_leaf1 clk_leaf2 clk_leaf3 clk_leaf4 vdd vss pendith_clock
+xlogic clk_leaf0 clk_leaf1 clk_leaf2 clk_leaf3 clk_leaf4 rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8
 + a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 ovr vdd vss pendith_logic
 vground vss 0 0
 

@@ -22,12 +22,12 @@ def kit_spice():
     return KIT_SPICE
 
 
-def run(netlist, library, output, top="gates", ports=None):
+def run(netlist, library, output, top="gates", ports=None, extra=()):
     print(f"running netlist_to_spice.py on {Path(netlist).name} with {Path(library).name}")
     command = [sys.executable, str(SCRIPT), str(netlist), str(library), str(output), "--top", top]
     if ports:
         command += ["--ports", ports]
-    return subprocess.run(command, capture_output=True, text=True)
+    return subprocess.run(command + list(extra), capture_output=True, text=True)
 
 
 def convert(tmp_path, library, netlist=GATES, **options):
@@ -143,3 +143,94 @@ def test_wrong_port_order_fails(tmp_path):
     result = run(GATES, CASES / "logic_swapped.spice", tmp_path / "out.sp", ports="a,b,clk")
     assert result.returncode != 0
     assert "does not match the module's ports" in result.stderr
+
+
+FANOUT = CASES / "logic_fanout.json"
+
+
+def wire_loads(text):
+    """Map each net to its estimated load in fF."""
+    loads = {}
+    for line in text.splitlines():
+        if line.startswith("cw_"):
+            name, net, ground, value = line.split()
+            assert ground == "vss" and value.endswith("f")
+            loads[net] = float(value[:-1])
+    return loads
+
+
+def test_wire_load_follows_the_rule(tmp_path):
+    # The inverter's output reaches three D pins, d reaches the inverter and three
+    # RESET_B pins, and each q bit reaches no input pin at all.
+    text = convert(tmp_path, kit_spice(), netlist=FANOUT, top="fanout")
+    loads = wire_loads(text)
+    assert loads["inverted"] == pytest.approx(4.0)
+    assert loads["d"] == pytest.approx(5.0)
+    assert loads["q0"] == pytest.approx(1.0)
+    assert loads["clk"] == pytest.approx(4.0)
+    assert "vdd" not in loads and "vss" not in loads
+    assert "Estimated wire loads, not extracted: 1 fF a net plus 1 fF an input pin" in text
+
+
+def test_wire_load_parts_are_not_swapped(tmp_path):
+    output = tmp_path / "gates.sp"
+    result = run(FANOUT, kit_spice(), output, top="fanout", extra=["--wire-fixed", "0.5", "--wire-per-pin", "2"])
+    assert result.returncode == 0, result.stderr
+    loads = wire_loads(output.read_text())
+    assert loads["inverted"] == pytest.approx(6.5)
+    assert loads["q1"] == pytest.approx(0.5)
+
+
+def test_every_net_gets_one_load(tmp_path):
+    text = convert(tmp_path, kit_spice())
+    loads = wire_loads(text)
+    assert sorted(loads) == ["a", "b", "clk", "inverted", "nand_out", "q", "rst_n"]
+    assert sum(1 for line in text.splitlines() if line.startswith("cw_")) == len(loads)
+
+
+@pytest.mark.parametrize("part, value", [("--wire-fixed", "-1"), ("--wire-per-pin", "nan")])
+def test_negative_wire_load_fails(tmp_path, part, value):
+    result = run(FANOUT, kit_spice(), tmp_path / "out.sp", top="fanout", extra=[f"{part}={value}"])
+    assert result.returncode != 0
+    assert "must not be negative" in result.stderr
+    assert not (tmp_path / "out.sp").exists()
+
+
+def test_garbled_wire_load_fails(tmp_path):
+    result = run(FANOUT, kit_spice(), tmp_path / "out.sp", top="fanout", extra=["--wire-fixed", "one"])
+    assert result.returncode != 0
+    assert not (tmp_path / "out.sp").exists()
+
+
+def test_clock_splits_into_balanced_leaves(tmp_path):
+    output = tmp_path / "gates.sp"
+    result = run(FANOUT, kit_spice(), output, top="fanout", extra=["--clock", "clk", "--clock-fanout", "2"])
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert ".subckt fanout clk_leaf0 clk_leaf1 d q0 q1 q2 vdd vss" in text.splitlines()
+    found = instances(text)
+    leaves = [found[name][kit_pins("sg13g2_dfrbpq_1").index("CLK") + 1] for name in ("xu_flop0", "xu_flop1", "xu_flop2")]
+    assert leaves == ["clk_leaf0", "clk_leaf0", "clk_leaf1"]
+    loads = wire_loads(text)
+    assert loads["clk_leaf0"] == pytest.approx(3.0)
+    assert loads["clk_leaf1"] == pytest.approx(2.0)
+    assert "clk" not in loads
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["--clock", "d", "--clock-fanout", "0"], "clock fan-out 0 is below 1"),
+    (["--clock", "q"], "clock q is not a one-bit input port"),
+    (["--clock", "absent"], "clock absent is not a one-bit input port"),
+], ids=["zero fan-out", "output port", "absent port"])
+def test_bad_clock_fails(tmp_path, extra, message):
+    result = run(FANOUT, kit_spice(), tmp_path / "out.sp", top="fanout", extra=extra)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_pin_without_direction_fails(tmp_path):
+    def drop(module):
+        module["cells"]["u_nand"].pop("port_directions")
+    result = run(edited_netlist(tmp_path, drop), CASES / "logic_swapped.spice", tmp_path / "out.sp")
+    assert result.returncode != 0
+    assert "has no direction" in result.stderr and "u_nand." in result.stderr

@@ -21,10 +21,12 @@ echo "logic build: synthesis"
 yosys -q -c scripts/logic/synth.tcl -l "$out/synth.log" > /dev/null || fail "yosys, see $out/synth.log"
 
 # Convert the gate netlist to SPICE
+# The clock enters as leaves of at most 8 flip-flops, the Liberty's fan-out
+# limit, so that circuits/pendith.sp can drive them from a tree of kit buffers.
 echo "logic build: SPICE netlist"
 python3 scripts/logic/netlist_to_spice.py "$out/pendith_logic.json" \
     "$cells/spice/sg13g2_stdcell.spice" "$out/pendith_logic.sp" \
-    --top pendith_logic --ports clk,rst_n,dither_en,code,a,b,ovr
+    --top pendith_logic --ports clk,rst_n,dither_en,code,a,b,ovr --clock clk --clock-fanout 8
 echo "logic build: $(grep -c '^x' "$out/pendith_logic.sp") cells, $(grep -c ' sg13g2_df' "$out/pendith_logic.sp") flip-flops"
 
 # Copy the cell models for Icarus

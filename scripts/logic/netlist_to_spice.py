@@ -8,6 +8,12 @@ import sys
 
 SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
 
+# Wire load estimate of a logic net in fF: a fixed part plus a part for each
+# input pin on the net. The flow's signal wire is near 0.17 fF/um, so 1 fF is
+# about 6 um of route, a short hop between neighbouring rows of a small block.
+WIRE_FIXED_FF = 1.0
+WIRE_PER_PIN_FF = 1.0
+
 
 class NetlistError(Exception):
     pass
@@ -83,7 +89,53 @@ def name_nets(module, port_order):
     return names, ports
 
 
-def convert(netlist_path, library_path, top, port_order=None):
+def clock_leaves(module, clock, fanout, names):
+    """Split the clock port's pins into leaves of at most fanout pins, in cell order."""
+    if fanout < 1:
+        raise NetlistError(f"clock fan-out {fanout} is below 1")
+    port = module["ports"].get(clock)
+    if port is None or port.get("direction") != "input" or len(port["bits"]) != 1:
+        raise NetlistError(f"clock {clock} is not a one-bit input port")
+    bit = port["bits"][0]
+    sinks = [(cell_name, pin) for cell_name, cell in module["cells"].items()
+             for pin, bits in cell.get("connections", {}).items() if bits == [bit]]
+    if not sinks:
+        raise NetlistError(f"clock {clock} reaches no cell pin")
+
+    # Balance the leaves so that no two differ by more than one pin
+    count = -(-len(sinks) // fanout)
+    leaves = [f"{spice_name(clock)}_leaf{index}" for index in range(count)]
+    taken = set(names.values())
+    for leaf in leaves:
+        if leaf in taken:
+            raise NetlistError(f"clock leaf name {leaf} is already a net")
+    assignment = {}
+    start = 0
+    for index, leaf in enumerate(leaves):
+        size = len(sinks) // count + (1 if index < len(sinks) % count else 0)
+        for sink in sinks[start:start + size]:
+            assignment[sink] = leaf
+        start += size
+    return names[bit], leaves, assignment
+
+
+def wire_loads(pin_nets, fixed, per_pin):
+    """One capacitor to vss on every net that reaches a cell pin, by the estimate rule."""
+    fanout = {}
+    for net, direction in pin_nets:
+        if net in SUPPLY_PINS.values():
+            continue
+        fanout.setdefault(net, 0)
+        if direction == "input":
+            fanout[net] += 1
+    lines = [f"* Estimated wire loads, not extracted: {fixed:g} fF a net plus {per_pin:g} fF an input pin"]
+    for net, pins in fanout.items():
+        lines.append(f"cw_{net} {net} vss {fixed + per_pin * pins:g}f")
+    return lines
+
+
+def convert(netlist_path, library_path, top, port_order=None, clock=None, clock_fanout=8,
+            wire_fixed=WIRE_FIXED_FF, wire_per_pin=WIRE_PER_PIN_FF):
     try:
         with open(netlist_path) as handle:
             design = json.load(handle)
@@ -97,8 +149,18 @@ def convert(netlist_path, library_path, top, port_order=None):
     if "ports" not in module or "cells" not in module:
         raise NetlistError(f"module {top} has no ports or cells")
 
+    if not (wire_fixed >= 0 and wire_per_pin >= 0):
+        raise NetlistError(f"wire load parts {wire_fixed} and {wire_per_pin} fF must not be negative")
+
     library = read_cell_pins(library_path)
     names, ports = name_nets(module, port_order)
+
+    # Replace the clock port with its leaves
+    leaf_of = {}
+    if clock:
+        clock_net, leaves, leaf_of = clock_leaves(module, clock, clock_fanout, names)
+        position = ports.index(clock_net)
+        ports[position:position + 1] = leaves
 
     def net_of(bit):
         if not isinstance(bit, int):
@@ -109,11 +171,13 @@ def convert(netlist_path, library_path, top, port_order=None):
 
     # Write one instance per cell, pins in library order
     lines = []
+    pin_nets = []
     for index, (cell_name, cell) in enumerate(module["cells"].items(), start=1):
         cell_type = cell.get("type", "")
         if cell_type not in library:
             raise NetlistError(f"cell {cell_name} of type {cell_type} has no .subckt in {library_path}")
         connections = cell.get("connections", {})
+        directions = cell.get("port_directions", {})
         pins = library[cell_type]
 
         nodes = []
@@ -122,7 +186,11 @@ def convert(netlist_path, library_path, top, port_order=None):
                 bits = connections[pin]
                 if len(bits) != 1:
                     raise NetlistError(f"pin {cell_name}.{pin} has {len(bits)} bits")
-                nodes.append(net_of(bits[0]))
+                if pin not in directions:
+                    raise NetlistError(f"pin {cell_name}.{pin} has no direction")
+                net = leaf_of.get((cell_name, pin)) or net_of(bits[0])
+                nodes.append(net)
+                pin_nets.append((net, directions[pin]))
             elif pin.upper() in SUPPLY_PINS:
                 nodes.append(SUPPLY_PINS[pin.upper()])
             else:
@@ -146,7 +214,8 @@ def convert(netlist_path, library_path, top, port_order=None):
         row.append(field)
     wrapped.append(" ".join(row))
 
-    return "\n".join([f"* {top} gate netlist on sg13g2_stdcell"] + wrapped + lines + [".ends", ""])
+    loads = wire_loads(pin_nets, wire_fixed, wire_per_pin)
+    return "\n".join([f"* {top} gate netlist on sg13g2_stdcell"] + wrapped + lines + [""] + loads + [".ends", ""])
 
 
 def main():
@@ -156,11 +225,18 @@ def main():
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", required=True, help="module to convert")
     parser.add_argument("--ports", help="comma-separated port order of the subcircuit (default: as in the netlist)")
+    parser.add_argument("--clock", help="clock port to split into leaf ports clock_leaf0, clock_leaf1 and so on")
+    parser.add_argument("--clock-fanout", type=int, default=8, help="pins on each clock leaf at most (default 8)")
+    parser.add_argument("--wire-fixed", type=float, default=WIRE_FIXED_FF,
+                        help=f"estimated wire load of every net in fF (default {WIRE_FIXED_FF:g})")
+    parser.add_argument("--wire-per-pin", type=float, default=WIRE_PER_PIN_FF,
+                        help=f"estimated wire load added for each input pin on a net in fF (default {WIRE_PER_PIN_FF:g})")
     arguments = parser.parse_args()
 
     try:
         order = arguments.ports.split(",") if arguments.ports else None
-        text = convert(arguments.netlist, arguments.library, arguments.top, order)
+        text = convert(arguments.netlist, arguments.library, arguments.top, order, arguments.clock,
+                       arguments.clock_fanout, arguments.wire_fixed, arguments.wire_per_pin)
     except (OSError, NetlistError, KeyError, TypeError, AttributeError) as error:
         print(f"netlist_to_spice: error: {error}", file=sys.stderr)
         return 1
@@ -168,7 +244,8 @@ def main():
     with open(arguments.output, "w") as handle:
         handle.write(text)
     count = sum(1 for line in text.splitlines() if line.startswith("x"))
-    print(f"netlist_to_spice: wrote {arguments.output} with {count} cells")
+    loads = sum(1 for line in text.splitlines() if line.startswith("cw_"))
+    print(f"netlist_to_spice: wrote {arguments.output} with {count} cells and {loads} estimated wire loads")
     return 0
 
 
