@@ -39,14 +39,15 @@ def read_columns(path, names):
     return {name: table[:, header.index(name.lower())] for name in names}
 
 
-def last_window(time, values, period, points):
-    """The last whole period, resampled on a uniform grid that excludes its end point."""
+def last_window(time, values, period, points, back=0.0):
+    """The whole period that ends back seconds before the record's end, resampled on a uniform grid that excludes its end point."""
     if np.any(np.diff(time) <= 0):
         raise MeasureError("the time column does not rise")
-    end = time[-1]
+    end = time[-1] - back
     start = end - period
     if start < time[0] - 1e-15:
-        raise MeasureError(f"the record is {end - time[0]:.4g} s long, shorter than one period of {period:.4g} s")
+        raise MeasureError(f"the record is {time[-1] - time[0]:.4g} s long, shorter than one period of {period:.4g} s"
+                           f" ending {back:.4g} s before its end")
     grid = start + period * np.arange(points) / points
     return grid, np.interp(grid, time, values)
 
@@ -68,13 +69,25 @@ def thd_db(samples):
     return 10 * math.log10(power / fundamental ** 2), fundamental, amplitudes
 
 
-def measure_thd(path, period, points):
+def measure_thd(path, period, points, shift=None):
+    """THD of the last period, and with a shift, of the period that ends shift seconds earlier."""
     columns = read_columns(path, ["time", "out"])
     _, samples = last_window(columns["time"], columns["out"], period, points)
     thd, fundamental, amplitudes = thd_db(samples)
     figures = {"thd_db": thd, "fundamental_mv": fundamental * 1e3}
     for order in HARMONICS:
         figures[f"hd{order}_db"] = 20 * math.log10(max(amplitudes[order - 1], 1e-30) / fundamental)
+
+    # Compare with the earlier window, which a record still settling fails
+    if shift is not None:
+        if not shift > 0:
+            raise MeasureError(f"the window shift {shift:.4g} s is not positive")
+        _, earlier = last_window(columns["time"], columns["out"], period, points, back=shift)
+        thd_earlier = thd_db(earlier)[0]
+        if not (math.isfinite(thd) and math.isfinite(thd_earlier)):
+            raise MeasureError("a window holds no harmonic, so no shift can be taken")
+        figures["thd_earlier_db"] = thd_earlier
+        figures["thd_shift_db"] = abs(thd - thd_earlier)
     return figures
 
 
@@ -103,13 +116,16 @@ def main(argv=None):
     parser.add_argument("--period", type=float, help="window length in seconds (thd 20e-6, residual 2e-6)")
     parser.add_argument("--points", type=int, default=8192)
     parser.add_argument("--vdd", type=float, help="supply volts for the power figure")
+    parser.add_argument("--shift", type=float, help="thd only: also measure the window that ends this many seconds earlier")
     args = parser.parse_args(argv)
     try:
         if args.measure == "thd":
-            figures = measure_thd(args.file, args.period or 20e-6, args.points)
+            figures = measure_thd(args.file, args.period or 20e-6, args.points, args.shift)
         else:
             if args.vdd is None or not args.vdd > 0:
                 raise MeasureError("residual needs --vdd")
+            if args.shift is not None:
+                raise MeasureError("--shift belongs to thd")
             figures = measure_residual(args.file, args.period or 2e-6, args.points, args.vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -124,3 +124,64 @@ def test_short_record_fails(tmp_path):
 
 def test_residual_needs_vdd(tmp_path):
     assert spectrum.main(["residual", str(midscale(tmp_path, 0, 0.4))]) == 1
+
+
+def stepped_tone(time, levels, switches):
+    """A tone whose second harmonic takes levels[0] dB until switches[0], then levels[1], and so on."""
+    edges = [-np.inf, *switches, np.inf]
+    wave = np.zeros_like(time)
+    for level, start, stop in zip(levels, edges[:-1], edges[1:]):
+        inside = (time >= start) & (time < stop)
+        wave[inside] = tone(time[inside], {2: level})
+    return wave
+
+
+@pytest.mark.parametrize("levels", [(-40, -50, -60), (-70, -60, -50)], ids=["falling", "rising"])
+def test_thd_shift_compares_whole_windows(tmp_path, levels):
+    time = uneven_time(0, 60e-6, 90000)
+    wave = stepped_tone(time, levels, [20e-6, 40e-6])
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": wave})
+    figures = spectrum.measure_thd(path, PERIOD, 8192, shift=20e-6)
+    assert figures["thd_db"] == pytest.approx(levels[2], abs=0.1)
+    assert figures["thd_earlier_db"] == pytest.approx(levels[1], abs=0.1)
+    assert figures["thd_shift_db"] == pytest.approx(10, abs=0.15)
+
+
+@pytest.mark.parametrize("switch, moved", [(21.5e-6, True), (22.5e-6, False)], ids=["inside", "outside"])
+def test_thd_shift_reaches_back_2us(tmp_path, switch, moved):
+    # The record ends at 43 us, so the earlier window starts at 21 us.
+    time = uneven_time(0, 43e-6, 60000)
+    wave = stepped_tone(time, (-40, -60), [43e-6 - switch])
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": wave})
+    figures = spectrum.measure_thd(path, PERIOD, 8192, shift=2e-6)
+    assert figures["thd_db"] == pytest.approx(-60, abs=0.1)
+    if moved:
+        assert figures["thd_shift_db"] > 1
+    else:
+        assert figures["thd_shift_db"] < 0.01
+
+
+def test_shift_past_the_record_fails(tmp_path):
+    time = uneven_time(0, 21e-6, 2000)
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": tone(time, {2: -50})})
+    assert spectrum.main(["thd", str(path), "--shift", "2e-6"]) == 1
+    assert spectrum.main(["thd", str(path)]) == 0
+
+
+@pytest.mark.parametrize("shift", ["0", "-2e-6"])
+def test_shift_not_positive_fails(tmp_path, shift):
+    time = uneven_time(0, 25e-6, 2000)
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": tone(time, {2: -50})})
+    assert spectrum.main(["thd", str(path), f"--shift={shift}"]) == 1
+
+
+def test_garbled_shift_fails(tmp_path):
+    time = uneven_time(0, 25e-6, 2000)
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": tone(time, {2: -50})})
+    with pytest.raises(SystemExit) as stop:
+        spectrum.main(["thd", str(path), "--shift", "two"])
+    assert stop.value.code != 0
+
+
+def test_shift_belongs_to_thd(tmp_path):
+    assert spectrum.main(["residual", str(midscale(tmp_path, 0, 0.4)), "--vdd", "1.2", "--shift", "2e-6"]) == 1
