@@ -12,8 +12,8 @@ vclock clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
 cclock clk 0 5f
 
-* Reset held from time zero, released at 0.3 us
-vreset reset_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
+* Reset held from time zero, released at 0.1 us
+vreset reset_source 0 pwl(0 0 0.1u 0 0.101u {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 5f
 
@@ -21,14 +21,22 @@ creset rst_n 0 5f
 * Sense at one threshold, because a level between in_low and in_high reads as unknown and gives the flip-flops a second clock edge.
 .model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 asense [clk rst_n] [clk_d rst_d] sense
-alogic [clk_d rst_d] [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_d ovr_d] logic
+alogic [clk_d rst_d] [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_n_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_n_d ovr_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pendith_cosim.vvp"]
 
 * Drive the core from kit buffers, which stand in for the flip-flop outputs.
 * The d_cosim output delay is left at its default, so every bit moves after the same delay and only the buffers shape the edges.
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
-adrive [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_d]
-+ [ad0 ad1 ad2 ad3 ad4 ad5 ad6 ad7 bd0 bd1 bd2 bd3 bd4 bd5 bd6 bd7] drive
+adrive [a0_d a1_d a2_d a3_d a4_d a5_d a6_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d]
++ [ad0 ad1 ad2 ad3 ad4 ad5 ad6 bd0 bd1 bd2 bd3 bd4 bd5 bd6] drive
+
+* Restore bit 7 with bridges of swapped levels
+* A dac_bridge puts out its low level at the operating point, so these two
+* start high and the core's operating point is the reset code, a = b = 128.
+* Swapping the levels rather than adding an inverter keeps every bit behind
+* the same buffer, so bit 7 gains no skew.
+.model drive_inverted dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+adrive_msb [a7_n_d b7_n_d] [ad7 bd7] drive_inverted
 xbufa0 a0 ad0 vdd 0 sg13g2_buf_1
 xbufa1 a1 ad1 vdd 0 sg13g2_buf_1
 xbufa2 a2 ad2 vdd 0 sg13g2_buf_1
@@ -52,10 +60,12 @@ xdut a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 iref out vdd 0 pendith_core
 cload out 0 10p
 rload out 0 100k
 
-* Settle 12 us after the step from code 0, which the bridges hold at the operating point, then run one tone period of 320 clocks.
+* Settle 16 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
+* The tone starts from rest at midscale, which leaves a transient near 50 LSB that decays with the filter's poles (1.5 us at tt, 1.8 us at slow).
+* The window one dither period earlier must read within 0.5 dB, so it needs 14 us of that decay at the slow corner.
 .control
 save v(out)
-tran 5n 32.4u 0 5n
+tran 5n 36.4u 0 5n
 let out = v(out)
 set wr_singlescale
 set wr_vecnames

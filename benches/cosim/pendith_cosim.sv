@@ -3,6 +3,8 @@
 
 // Keep every port a scalar in this order. ivlng maps the d_cosim input
 // vector onto the inputs and the output vector onto the outputs as declared.
+// Bit 7 of each channel leaves inverted, because the bench's bridges hold
+// every output low at the operating point and it must read a = b = 128.
 module pendith_cosim (
     input  wire clk,
     input  wire rst_n,
@@ -13,7 +15,7 @@ module pendith_cosim (
     output wire a4,
     output wire a5,
     output wire a6,
-    output wire a7,
+    output wire a7_n,
     output wire b0,
     output wire b1,
     output wire b2,
@@ -21,7 +23,7 @@ module pendith_cosim (
     output wire b4,
     output wire b5,
     output wire b6,
-    output wire b7,
+    output wire b7_n,
     output wire ovr
 );
 
@@ -61,7 +63,7 @@ module pendith_cosim (
     assign a4 = a[4];
     assign a5 = a[5];
     assign a6 = a[6];
-    assign a7 = a[7];
+    assign a7_n = ~a[7];
     assign b0 = b[0];
     assign b1 = b[1];
     assign b2 = b[2];
@@ -69,6 +71,6 @@ module pendith_cosim (
     assign b4 = b[4];
     assign b5 = b[5];
     assign b6 = b[6];
-    assign b7 = b[7];
+    assign b7_n = ~b[7];
 
 endmodule
