@@ -95,17 +95,23 @@ def measure_residual(path, period, points, vdd):
     """Residual peak to peak in LSB at the midscale code, and supply power."""
     columns = read_columns(path, ["time", "out", "vcm", "supply"])
     time = columns["time"]
-    _, out = last_window(time, columns["out"], period, points)
+    grid, out = last_window(time, columns["out"], period, points)
     _, vcm = last_window(time, columns["vcm"], period, points)
     _, supply = last_window(time, columns["supply"], period, points)
     lsb = (np.mean(out) - np.mean(vcm)) / MIDSCALE
     if not lsb > 0:
         raise MeasureError(f"the midscale output sits {np.mean(out) - np.mean(vcm):.4g} V from vcm, so no LSB can be taken")
+
+    # Remove the drift of the mean, which still settles after the dither starts.
+    # The window's two ends are one dither period apart, so the line between
+    # them carries the drift alone and leaves the ripple whole.
+    drift = columns["out"][-1] - out[0]
+    out = out - drift * (grid - grid[0]) / period
     # The supply source's current is negative while it delivers power.
     power = -vdd * np.mean(supply)
     if not power > 0:
         raise MeasureError(f"the supply delivers {power:.4g} W")
-    return {"residual_lsb": (np.max(out) - np.min(out)) / lsb, "lsb_mv": lsb * 1e3,
+    return {"residual_lsb": (np.max(out) - np.min(out)) / lsb, "drift_lsb": drift / lsb, "lsb_mv": lsb * 1e3,
             "mean_lsb": (np.mean(out) - np.mean(vcm)) / lsb, "power_mw": power * 1e3}
 
 

@@ -64,10 +64,12 @@ def test_thd_uses_the_last_period(tmp_path):
     assert spectrum.measure_thd(path, PERIOD, 8192)["thd_db"] == pytest.approx(-70, abs=0.5)
 
 
-def midscale(tmp_path, offset, ripple, current=-400e-6):
+def midscale(tmp_path, offset, ripple, current=-400e-6, drift=0.0):
     time = uneven_time(0, 5e-6, 20000)
     lsb = 0.588e-3
     out = 0.55 + offset + 256 * lsb + ripple * lsb / 2 * np.sin(2 * math.pi * time / 2e-6)
+    # Drift by the given LSB in every 2 us, about the window's middle so that the mean stays put
+    out += drift * lsb * (time - 4e-6) / 2e-6
     columns = {"time": time, "out": out, "vcm": np.full_like(time, 0.55 + offset), "supply": np.full_like(time, current)}
     return write_wave(tmp_path / "mid.txt", columns)
 
@@ -77,6 +79,26 @@ def test_residual_and_power(tmp_path):
     assert figures["residual_lsb"] == pytest.approx(0.4, rel=0.02)
     assert figures["lsb_mv"] == pytest.approx(0.588, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(0.48, rel=1e-6)
+
+
+@pytest.mark.parametrize("drift", [0.3, -0.3])
+def test_residual_removes_the_drift(tmp_path, drift):
+    figures = spectrum.measure_residual(midscale(tmp_path, 0, 0.4, drift=drift), 2e-6, 8192, 1.2)
+    assert figures["residual_lsb"] == pytest.approx(0.4, rel=0.02)
+    assert figures["drift_lsb"] == pytest.approx(drift, rel=0.02)
+
+
+def test_residual_keeps_a_ripple_that_is_not_periodic(tmp_path):
+    # A step inside the window is no drift, so it stays in the residual.
+    path = midscale(tmp_path, 0, 0.0)
+    text = path.read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > 4e-6:
+            row[1] = f"{float(row[1]) + 0.5 * 0.588e-3:.12e}"
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures = spectrum.measure_residual(path, 2e-6, 8192, 1.2)
+    assert figures["residual_lsb"] == pytest.approx(0.5, abs=0.03)
 
 
 def test_residual_follows_vcm(tmp_path):
