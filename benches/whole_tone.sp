@@ -60,12 +60,12 @@ xdut a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 iref out vdd 0 pendith_core
 cload out 0 10p
 rload out 0 100k
 
-* Settle 16 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
+* Settle 14 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
 * The tone starts from rest at midscale, which leaves a transient near 50 LSB that decays with the filter's poles (1.5 us at tt, 1.8 us at slow).
-* The window one dither period earlier must read within 0.5 dB, so it needs 14 us of that decay at the slow corner.
+* The window one dither period earlier starts 12 us after the tone, where that transient reads 0.06 dB of THD at slow and 0.01 dB at tt.
 .control
 save v(out)
-tran 5n 36.4u 0 5n
+tran 5n 34.4u 0 5n
 let out = v(out)
 set wr_singlescale
 set wr_vecnames
