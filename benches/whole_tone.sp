@@ -37,6 +37,8 @@ adrive [a0_d a1_d a2_d a3_d a4_d a5_d a6_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d]
 * the same buffer, so bit 7 gains no skew.
 .model drive_inverted dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
 adrive_msb [a7_n_d b7_n_d] [ad7 bd7] drive_inverted
+
+* Buffer every bit
 xbufa0 a0 ad0 vdd 0 sg13g2_buf_1
 xbufa1 a1 ad1 vdd 0 sg13g2_buf_1
 xbufa2 a2 ad2 vdd 0 sg13g2_buf_1
@@ -62,7 +64,7 @@ rload out 0 100k
 
 * Settle 14 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
 * The tone starts from rest at midscale, which leaves a transient near 50 LSB that decays with the filter's poles (1.5 us at tt, 1.8 us at slow).
-* The window one dither period earlier starts 12 us after the tone, where that transient reads 0.06 dB of THD at slow and 0.01 dB at tt.
+* The window one dither period earlier then starts 12 us after the tone. Runs of 36.4 us cut at this length read a shift of 0.06 dB at slow and 0.01 dB at tt.
 .control
 save v(out)
 tran 5n 34.4u 0 5n
