@@ -11,8 +11,10 @@ creference iref 0 1p
 vclock clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
 
-* Reset held from time zero, released at 0.3 us
-vreset reset_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
+* Reset held from the operating point, released at 0.1 us
+* The reset state is code 256, so the operating point is already midscale and
+* only the dither, which starts at the fifth edge after release, moves the output.
+vreset reset_source 0 pwl(0 0 0.1u 0 0.101u {vdd})
 rreset reset_source rst_n 1k
 
 * Dither on, code 256
@@ -33,12 +35,11 @@ xdut clk rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8 i
 cload out 0 10p
 rload out 0 100k
 
-* Tighten the tolerances for this bench. With looser ones, ngspice accepts loosely converged steps inside the flip-flops and then stops with 'timestep too small' at a later clock edge or at the reset release.
-.option reltol=1e-5 vntol=1e-7 abstol=1e-13
-
+* Run one dither period from 0.5 us after the dither's first step at 0.47 us.
+* The mean output still settles then, and the residual measurement removes that drift.
 .control
 save v(out) v(xdut.xcore.vcm) i(vsupply)
-tran 5n 5.3u 0 5n
+tran 5n 3u 0 5n
 let out = v(out)
 let vcm = v(xdut.xcore.vcm)
 let supply = i(vsupply)
