@@ -112,7 +112,7 @@ def measure_residual(path, period, points, vdd):
     if not power > 0:
         raise MeasureError(f"the supply delivers {power:.4g} W")
     return {"residual_lsb": (np.max(out) - np.min(out)) / lsb, "drift_lsb": drift / lsb, "lsb_mv": lsb * 1e3,
-            "mean_lsb": (np.mean(out) - np.mean(vcm)) / lsb, "power_mw": power * 1e3}
+            "power_mw": power * 1e3}
 
 
 def main(argv=None):
