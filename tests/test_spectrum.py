@@ -64,10 +64,12 @@ def test_thd_uses_the_last_period(tmp_path):
     assert spectrum.measure_thd(path, PERIOD, 8192)["thd_db"] == pytest.approx(-70, abs=0.5)
 
 
-def midscale(tmp_path, offset, ripple, current=-400e-6):
+def midscale(tmp_path, offset, ripple, current=-400e-6, drift=0.0):
     time = uneven_time(0, 5e-6, 20000)
     lsb = 0.588e-3
     out = 0.55 + offset + 256 * lsb + ripple * lsb / 2 * np.sin(2 * math.pi * time / 2e-6)
+    # Drift by the given LSB in every 2 us, about the window's middle so that the mean stays put
+    out += drift * lsb * (time - 4e-6) / 2e-6
     columns = {"time": time, "out": out, "vcm": np.full_like(time, 0.55 + offset), "supply": np.full_like(time, current)}
     return write_wave(tmp_path / "mid.txt", columns)
 
@@ -77,6 +79,26 @@ def test_residual_and_power(tmp_path):
     assert figures["residual_lsb"] == pytest.approx(0.4, rel=0.02)
     assert figures["lsb_mv"] == pytest.approx(0.588, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(0.48, rel=1e-6)
+
+
+@pytest.mark.parametrize("drift", [0.3, -0.3])
+def test_residual_removes_the_drift(tmp_path, drift):
+    figures = spectrum.measure_residual(midscale(tmp_path, 0, 0.4, drift=drift), 2e-6, 8192, 1.2)
+    assert figures["residual_lsb"] == pytest.approx(0.4, rel=0.02)
+    assert figures["drift_lsb"] == pytest.approx(drift, rel=0.02)
+
+
+def test_residual_keeps_a_ripple_that_is_not_periodic(tmp_path):
+    # A step inside the window is no drift, so it stays in the residual.
+    path = midscale(tmp_path, 0, 0.0)
+    text = path.read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > 4e-6:
+            row[1] = f"{float(row[1]) + 0.5 * 0.588e-3:.12e}"
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures = spectrum.measure_residual(path, 2e-6, 8192, 1.2)
+    assert figures["residual_lsb"] == pytest.approx(0.5, abs=0.03)
 
 
 def test_residual_follows_vcm(tmp_path):
@@ -124,3 +146,64 @@ def test_short_record_fails(tmp_path):
 
 def test_residual_needs_vdd(tmp_path):
     assert spectrum.main(["residual", str(midscale(tmp_path, 0, 0.4))]) == 1
+
+
+def stepped_tone(time, levels, switches):
+    """A tone whose second harmonic takes levels[0] dB until switches[0], then levels[1], and so on."""
+    edges = [-np.inf, *switches, np.inf]
+    wave = np.zeros_like(time)
+    for level, start, stop in zip(levels, edges[:-1], edges[1:]):
+        inside = (time >= start) & (time < stop)
+        wave[inside] = tone(time[inside], {2: level})
+    return wave
+
+
+@pytest.mark.parametrize("levels", [(-40, -50, -60), (-70, -60, -50)], ids=["falling", "rising"])
+def test_thd_shift_compares_whole_windows(tmp_path, levels):
+    time = uneven_time(0, 60e-6, 90000)
+    wave = stepped_tone(time, levels, [20e-6, 40e-6])
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": wave})
+    figures = spectrum.measure_thd(path, PERIOD, 8192, shift=20e-6)
+    assert figures["thd_db"] == pytest.approx(levels[2], abs=0.1)
+    assert figures["thd_earlier_db"] == pytest.approx(levels[1], abs=0.1)
+    assert figures["thd_shift_db"] == pytest.approx(10, abs=0.15)
+
+
+@pytest.mark.parametrize("switch, moved", [(21.5e-6, True), (22.5e-6, False)], ids=["inside", "outside"])
+def test_thd_shift_reaches_back_2us(tmp_path, switch, moved):
+    # The record ends at 43 us, so the earlier window starts at 21 us.
+    time = uneven_time(0, 43e-6, 60000)
+    wave = stepped_tone(time, (-40, -60), [43e-6 - switch])
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": wave})
+    figures = spectrum.measure_thd(path, PERIOD, 8192, shift=2e-6)
+    assert figures["thd_db"] == pytest.approx(-60, abs=0.1)
+    if moved:
+        assert figures["thd_shift_db"] > 1
+    else:
+        assert figures["thd_shift_db"] < 0.01
+
+
+def test_shift_past_the_record_fails(tmp_path):
+    time = uneven_time(0, 21e-6, 2000)
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": tone(time, {2: -50})})
+    assert spectrum.main(["thd", str(path), "--shift", "2e-6"]) == 1
+    assert spectrum.main(["thd", str(path)]) == 0
+
+
+@pytest.mark.parametrize("shift", ["0", "-2e-6"])
+def test_shift_not_positive_fails(tmp_path, shift):
+    time = uneven_time(0, 25e-6, 2000)
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": tone(time, {2: -50})})
+    assert spectrum.main(["thd", str(path), f"--shift={shift}"]) == 1
+
+
+def test_garbled_shift_fails(tmp_path):
+    time = uneven_time(0, 25e-6, 2000)
+    path = write_wave(tmp_path / "tone.txt", {"time": time, "out": tone(time, {2: -50})})
+    with pytest.raises(SystemExit) as stop:
+        spectrum.main(["thd", str(path), "--shift", "two"])
+    assert stop.value.code != 0
+
+
+def test_shift_belongs_to_thd(tmp_path):
+    assert spectrum.main(["residual", str(midscale(tmp_path, 0, 0.4)), "--vdd", "1.2", "--shift", "2e-6"]) == 1
