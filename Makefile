@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout layout-picture test tone mid signoff pending clean
+.PHONY: all logic layout layout-picture test tone mid dither signoff pending clean
 
 all: logic
 
@@ -33,6 +33,11 @@ tone: logic
 # Run the midscale residual and power bench
 mid: logic
 	signoff sim $(SIGNOFF_CONFIG) whole_mid --corner $(CORNER) -j $(JOBS)
+
+# Measure the move of the mean output when the dither starts, at the three corners
+# This bench stays out of CI for CI time, so its figures are recorded in the README.
+dither: logic layout
+	signoff sim $(SIGNOFF_CONFIG) dither_charge --corner tt,slow,fast -j 3
 
 # Run every check of every configuration
 # The configurations run side by side, because the array's own run is short
