@@ -27,11 +27,11 @@ test:
 	python3 -m pytest -q tests
 
 # Run the main job, the 50 kHz tone on transistors
-tone: logic
+tone: logic layout
 	signoff sim $(SIGNOFF_CONFIG) whole_tone --corner $(CORNER) -j $(JOBS)
 
 # Run the midscale residual and power bench
-mid: logic
+mid: logic layout
 	signoff sim $(SIGNOFF_CONFIG) whole_mid --corner $(CORNER) -j $(JOBS)
 
 # Measure the move of the mean output when the dither starts, at the three corners
