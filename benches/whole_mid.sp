@@ -11,6 +11,10 @@ creference iref 0 1p
 vclock clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
 
+* Load the clock pin with the wire from the SoC's clock driver
+* With only the root buffer's gate on the pin, the 50 ohm source made a 0.2 ps node and ngspice stopped at a clock edge.
+cclock clk 0 100f
+
 * Reset held from the operating point, released at 0.1 us
 * The reset state is code 256, so the operating point is already midscale and
 * only the dither, which starts at the fifth edge after release, moves the output.
@@ -37,6 +41,9 @@ rload out 0 100k
 
 * Run one dither period from 0.5 us after the dither's first step at 0.47 us.
 * The mean output still settles then, and the residual measurement removes that drift.
+* KLU ran this bench 17 % faster than the default solver
+.option klu
+
 .control
 save v(out) v(xdut.xcore.vcm) i(vsupply)
 tran 5n 3u 0 5n

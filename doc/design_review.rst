@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The table keeps each finding, its fix and the run that covers it. A covering run marked *not built yet* does not exist in the project today, and its row stands in ``signoff/pending``.
+The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The first landing was then reviewed with the waveforms of one CI run, which added the cases R7 to R10 and m9 to m13. The table keeps each finding, its fix and the run that covers it. A covering run marked *not built yet* does not exist in the project today, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Moving one unit out of its common-centroid place keeps every connection, so LVS still matches.
      - Serious
      - The layout fault straps one unit's drain to the neighbouring bit line.
-     - A fault entry on the array's LVS (not built yet)
+     - The fault entry of signoff/pendith_array.toml, whose patch straps a bit-7 unit of channel A on to the db7 line, so LVS reports da7 and db7 shorted
    * - R4
      - One compensation for both loops leaves the TIA loop with so much margin that a shorted nulling resistor is not seen, and can cost the TIA loop at code 510.
      - Serious
      - The Miller capacitor and nulling resistor are instance parameters of ``pendith_opamp``, set for each loop. tia_ac runs at codes 0 and 510 and reports the worse. filter_ac carries the rated load.
-     - tia_ac and filter_ac at every corner. The fault on the filter's nulling resistor is not built yet.
+     - tia_ac and filter_ac at every corner, and the fault entry filter_nulling_short, which fails pm_filter at each corner (48.7, 51.4 and 46.9 degrees at tt, slow and fast)
    * - R5
      - The CI time was underestimated, mainly the filter settling of the tone bench and the device count of the midscale bench.
      - Serious
@@ -41,7 +41,27 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - The plan checks the model against the transistors with dither off. With dither on, every bit that turns on moves the charge of its common node, which sits 0.2 V higher while the bit is steered to a dump node at vdd, out of the summing node. The mean output then moves with the dither in a way that the model does not carry.
      - Serious
      - The dump node is held at vcm by a follower (``pendith_dump``), so the common node sits at the same voltage in both switch states. Its loop has its own phase margin row.
-     - dither_charge at codes 128, 256 and 383 (typical corner), dump_ac. The dithered agreement run is not built yet.
+     - dither_charge at codes 128, 256 and 383 (``make dither``, outside CI), dump_ac. The dithered agreement run is not built yet.
+   * - R7
+     - The midscale bench needed reltol 1e-5 to pass the clock edges with the logic on transistors, and then finished inside its 45-minute guard on one machine and not on another, so CI's verdict depended on the machine.
+     - Serious
+     - The IP's clock enters through a tree of kit buffers, the bench puts a wire load on the clock pin, and whole_mid runs at the ordinary tolerances from its operating point in reset with a one-period record. The logic resets its phase two steps ahead of its zero, so the dither starts at the fifth edge.
+     - whole_mid at every corner (rows residual and power). Its CPU time is in the README.
+   * - R8
+     - The tone's THD moved with the position of its window, because the step from code 0 was still decaying in it.
+     - Serious
+     - The operating point is the reset code, and the record is sized by the THD on the window one dither period earlier.
+     - whole_tone at every corner, with the project row tone_settled (at most 0.5 dB)
+   * - R9
+     - CI did not fit a machine of 2 cores and 120 minutes.
+     - Serious
+     - The two configurations run side by side, dither_charge is a make target whose figures are recorded, and each whole-circuit bench keeps to the record that it needs.
+     - The CI time table in the README
+   * - R10
+     - The logic's SPICE netlist carried no wire loads.
+     - Minor
+     - The netlist converter adds 1 fF a net and 1 fF for each input pin on it, marked as an estimate in the generated file.
+     - tests/test_logic_netlist.py, and every bench with the logic on transistors
    * - m1
      - The test tone alone has a quantization floor near -73.5 dBc at the filter output, not -78 dBc.
      - Minor
@@ -50,7 +70,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - m2
      - A code register that resets to 0 sends a = b = 0 at the first edge after release.
      - Minor
-     - Reset loads x = 256 and a = b = 128. whole_mid measures from 3 us after release.
+     - Reset loads x = 256 and a = b = 128, and whole_mid starts at that state.
      - RTL. The logic_tb case is not built yet.
    * - m3
      - At code 511, b computed from the clamped a wraps to 0.
@@ -82,6 +102,32 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Minor
      - About 10 s a clock is budgeted with it.
      - The CPU times in the README
+
+   * - m9
+     - array_dc holds the summing node at exactly 0.46 x vdd, while the TIA holds it 1.6 to 1.9 mV lower.
+     - Minor
+     - The model's block runs take the bit currents at the TIA's own level.
+     - The model bench (not built yet)
+   * - m10
+     - LVS merges parallel devices and allows 1 % in size, so a unit moved between the two bit-7 lines matches.
+     - Minor
+     - The layout fault shorts two bit lines.
+     - The fault entry of signoff/pendith_array.toml
+   * - m11
+     - switch_tran drives a stand-in for the array, so it cannot see the drawn bit lines.
+     - Minor
+     - dac_skew measures the skew through pendith_dac with the extracted array.
+     - dac_skew (0.33 ns at tt, over its 0.2 ns budget, open in signoff/pending)
+   * - m12
+     - One hand clock buffer on 36 flip-flops breaks the kit's fan-out limit of 8, which the flow's clock tree obeys.
+     - Minor
+     - A root buffer drives five leaf buffers of at most eight flip-flops each, until the flow's own tree replaces it.
+     - whole_mid
+   * - m13
+     - The agreement codes miss the lower dithered end 127, and the model's tone with its TPDF dither reaches code 384.
+     - Minor
+     - The agreement codes run from 127 to 383, and the model's input stays inside 127 to 383.
+     - The model and agreement benches (not built yet)
 
 Loop margins
 ------------
@@ -117,4 +163,4 @@ The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/
      - 76.8
      - 67.9
 
-With the filter's nulling resistor shorted, filter_ac read 48.7 degrees at the typical corner, in a run made while the resistor was still 2.7 kohm. That planted fault is not a fault entry yet, and it has not been run at the slow and fast corners.
+With the filter's nulling resistor shorted (the patch of the fault entry filter_nulling_short, applied to a copy), filter_ac read 48.7, 51.4 and 46.9 degrees at tt, slow and fast, each by ``signoff sim signoff/pendith.toml filter_ac --corner CORNER`` in that copy.
