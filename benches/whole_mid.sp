@@ -39,11 +39,11 @@ xdut clk rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8 i
 cload out 0 10p
 rload out 0 100k
 
-* Run one dither period from 0.5 us after the dither's first step at 0.47 us.
-* The mean output still settles then, and the residual measurement removes that drift.
 * KLU ran this bench 17 % faster than the default solver
 .option klu
 
+* Run one dither period from 0.5 us after the dither's first step at 0.47 us.
+* The mean output still settles then, and the residual measurement removes that drift.
 .control
 save v(out) v(xdut.xcore.vcm) i(vsupply)
 tran 5n 3u 0 5n
