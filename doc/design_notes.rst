@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of Pendith was built, with its cause and its fix. Figures come from the schematic on the typical corner unless the entry says otherwise, and each names the bench that gave it.
+Each entry is a failure met while Pendith was built, with its cause and its fix. Figures come from the schematic on the typical corner unless the entry says otherwise, and each names the bench that gave it. Entries after the drawing of the array say where they used the extracted array.
 
 Unit current above 0.5 uA
 -------------------------
@@ -60,3 +60,219 @@ Filter corner below 148 kHz
 ---------------------------
 
 With C1 = 2 x C2 drawn exactly, filter_ac read 140 kHz at the typical corner. The op-amp's input adds about 0.23 pF at the plus node, in parallel with C2, which lowers the corner and raises Q. C2 is now drawn that much short (56.4 um square) and C1 is 82 um square, which gives 148.2 kHz.
+
+Midscale bench at the ordinary tolerances
+-----------------------------------------
+
+whole_mid now starts from its operating point in reset, where the logic holds code 256, releases reset at 0.1 us and runs 3 us, which holds one dither period from 0.5 us after the dither's first step. The logic's phase resets two steps ahead of its zero (phase 6), so the dither starts at the fifth edge after release instead of the nineteenth, while every edge before it leaves a = b = 128.
+
+With the clock entering through a tree of kit buffers (an sg13g2_buf_4 root and five sg13g2_buf_2 leaves of at most eight flip-flops), whole_mid at reltol 1e-4 still stopped with "timestep too small" at 0.594 us at the typical corner and at 0.813 us at the fast corner, each 0.3 ns into a clock edge and at the same instant on a rerun. The bench drove the IP's clock pin from its 50 ohm source with nothing on the pin but the root buffer's gate, a time constant near 0.2 ps, so every edge of the source was a near step on that node. The bench now puts 100 fF on the pin for the wire from the SoC's clock driver. With it the typical corner ran past the failing edge. The deck also sets KLU, which ran a 1.2 us trial 17 % faster than the default solver.
+
+The logic on transistors costs 20 to 30 s of CPU a clock at reltol 1e-4 (180 to 250 timepoints a clock, most in the 2.5 ns after each rising edge), so one settled dither period from reset (48 clocks) takes 20 to 25 minutes of one core a corner. That is over the 10 minutes planned for this bench.
+
+Midscale residual read the settling of the mean
+-----------------------------------------------
+
+After the dither starts, the mean output keeps moving through the filter for several microseconds. At the slow corner, 2 us after the start, it was still falling 35 uV a microsecond, which was two thirds of the peak-to-peak figure (0.095 LSB raw against 0.036 LSB without the drift). The measurement now removes the straight line between the window's ends, which lie one dither period apart, so the line carries the drift alone, and it prints that drift as drift_lsb.
+
+Tone THD moved with its window
+------------------------------
+
+whole_tone started from code 0 at its operating point and then ran the tone, and the filter had not settled inside the window (-64.3, -60.5 and -57.1 dBc on the last period and on the periods ending 2 us and 4 us earlier at the typical corner). The d_cosim wrapper now sends bit 7 of each channel inverted, and bridges with swapped levels restore it, so the operating point is the reset code a = b = 128 and only the tone's own start remains. That start leaves a transient near 50 LSB, which decays with the filter's poles (1.5 us at tt, 1.8 us at slow). A soft start of the tone's amplitude, tried on a model of the filter, settled no sooner. The record is 34.4 us, sized so that the THD of the window one dither period earlier reads within 0.5 dB (the project row tone_settled). On a 36.4 us record the shift read 0.038 dB at tt and 0.155 dB at slow, and the slow corner's THD read -66.2 dBc settled, against -62.0 dBc from the unsettled window of the first cut.
+
+Unit array drawn
+----------------
+
+The array is drawn by ``scripts/layout/array.py`` (``make layout``) as 32 x 16 units of sg13_lv_nmos (w = 1.5 um, l = 12 um) inside a ring of 100 dummies, with the two spare places drawn as dummies too. Channels A and B sit on opposite squares of a checkerboard, and every bit from bit 1 up is built from point-symmetric pairs, so its centroid is at the centre of the array. Bit 0 is half a pitch off the centre in x and y. Each bit line runs on Metal2 tracks joined by one Metal3 spine, and the gates share a vbu mesh. The array measures 487.10 x 237.88 um. signoff/pendith_array.toml signs it off on its own (DRC, LVS, capacitance extraction and the INL of its extracted bit currents over 20 seeds), and signoff/pendith.toml simulates it extracted in every bench that contains it.
+
+The first placement ran a serpentine through the half array, 16 places a row for each channel. Because 16 is a power of two, every unit of bit 4 landed in the four middle columns and bits 1 to 3 at the edges. Against a bowl-shaped gradient those bits sat up to 0.35 (bit 4) and 0.64 (bit 3) of the gradient away from the array's mean. The units now follow a Hilbert curve, which keeps every bit from bit 4 up within 0.04.
+
+DRC first reported M3.d (minimum area) and Pin.f_M3. The spines of da0 and db0 reach one track each, so each was a single via pad, and the pin box stuck out of it. Every spine now runs 0.6 um past its end tracks.
+
+The first run of the array's own INL bench (array_inl) failed on all 20 seeds with "full-scale current is not positive", because the current through a voltage source is positive into its + node. The deck now takes the negative.
+
+Bit skew through the DAC
+------------------------
+
+dac_skew switches bit 0 and then bit 7 of pendith_dac, with the extracted array, from kit buffers, and compares the delay of each bit current. It reads 0.33 ns of skew at the typical corner, 0.46 ns at slow and 0.26 ns at fast, against a budget of 0.2 ns (0.28 ns at tt on the schematic with 20 fF wire loads). The drawn bit lines add only 0.03 to 0.05 ns. Bit 7 settles to half an LSB in 2.8 ns at tt and 3.6 ns at slow. The inverter and pass gate that split ctl in pendith_switch have a fixed size, while the stage behind them scales with the switch. Scaling them with the switch width (1 um + w/6 and 0.5 um + w/12) brought tt and fast to 0.09 and 0.06 ns in a scratch copy, but left slow at 0.45 ns, whose cause is not found. The change is not made, and the skew stays open in signoff/pending.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+The locked corners pair slow transistors with slow passives and fast transistors with fast passives, each at one supply and one temperature. The crossings set the other ends of the specification's ranges (1.08 to 1.32 V, 0 to 85 C) against them. Each block's shortest testbench is run once at every crossing, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - rppd, cmim and hbt
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - typical
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - slow_bcs
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - fast_wcs
+     - ff
+     - 1.08 V
+     - 85 C
+     - wcs
+
+The locked slow corner is already slow, cold and at 1.08 V, so slow_cold differs from it only in its passives. fast_hot_low is the fast corner at the lowest supply. The two crossings of passives against transistors were placed by a sweep of filter_ac, tia_ac and dump_ac over both ends of the supply and temperature ranges (``--at vdd=1.08,1.32 --at temp=0,85``). Every loop margin at both crossings was lowest at 1.08 V and 85 C, and the op-amps have the least headroom at 1.08 V. With wcs passives, 85 C also gives the lowest filter corner (121.7 kHz against 123.6 kHz at 0 C), because rppd rises with temperature. With bcs passives the highest filter corner falls at 0 C instead (182.8 kHz at 1.32 V against 179.5 kHz at 85 C and 1.08 V). It is still 17 kHz inside the limit, while the filter margin at 85 C (63.3 degrees) is the tighter figure.
+
+You can run every crossing with::
+
+   make crossings
+
+This runs ``signoff sim signoff/crossings/pendith_crossings.toml`` on the benches below at the four crossings, two runs at a time, and leaves its logs under build/signoff. Every figure in the table was made by one bench at one crossing, with the bench of its row and the crossing of its column::
+
+   signoff sim signoff/crossings/pendith_crossings.toml BENCH --corner CROSSING -j 1
+
+The crossings configuration holds the specification's rows pm_tia, pm_filter, f3db and inl, the project's row pm_dump, and its own rows that show each block working. The inl row is the worst of three mismatch seeds. All figures come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - Unit current
+     - bias_op
+     - 0.45 to 0.55 uA
+     - 0.503
+     - 0.512
+     - 0.504
+     - 0.512
+   * - Op-amp bias unit current
+     - bias_op
+     - 4 to 6 uA
+     - 5.27
+     - 5.62
+     - 5.33
+     - 5.62
+   * - vcm over vdd
+     - bias_op
+     - 0.455 to 0.465
+     - 0.460
+     - 0.460
+     - 0.460
+     - 0.460
+   * - inl, worst of 3 seeds
+     - array_dc
+     - at most 1.0 LSB
+     - 0.282
+     - 0.170
+     - 0.185
+     - 0.170
+   * - Skew of bit 7 against bit 0
+     - switch_tran
+     - at most 0.2 ns
+     - 0.454 (missed)
+     - 0.308 (missed)
+     - 0.448 (missed)
+     - 0.308 (missed)
+   * - Off current of bit 7
+     - switch_tran
+     - at most 0.25 uA
+     - 3.4e-7
+     - 1.6e-5
+     - 1.9e-6
+     - 1.6e-5
+   * - Settling of bit 7 to half an LSB
+     - switch_tran
+     - recorded
+     - 2.95 ns
+     - 3.22 ns
+     - 3.77 ns
+     - 3.22 ns
+   * - Gain at 1 Hz
+     - opamp_ol
+     - at least 50 dB
+     - 61.4
+     - 59.5
+     - 59.2
+     - 59.5
+   * - Follower output at 300 uA
+     - opamp_ol
+     - at least 0.61 V
+     - 0.817
+     - 0.821
+     - 0.780
+     - 0.821
+   * - Unity-gain margin with 10 pF
+     - opamp_ol
+     - recorded
+     - 64.0 deg
+     - 56.4 deg
+     - 57.5 deg
+     - 66.5 deg
+   * - pm_tia, worse of codes 0 and 510
+     - tia_ac
+     - at least 60 deg
+     - 67.9
+     - 63.2
+     - 64.0
+     - 69.7
+   * - pm_filter
+     - filter_ac
+     - at least 60 deg
+     - 69.3
+     - 62.5
+     - 63.3
+     - 71.9
+   * - f3db
+     - filter_ac
+     - 110 to 200 kHz
+     - 148.8
+     - 179.4
+     - 179.5
+     - 121.7
+   * - pm_dump, worse of codes 0 and 510
+     - dump_ac
+     - at least 60 deg
+     - 73.4
+     - 67.4
+     - 67.7
+     - 74.1
+   * - Channels at the lowest dither phase, and ovr
+     - logic_tran
+     - a = 64, b = 192, ovr low
+     - met
+     - stopped at 1.594 us
+     - met
+     - stopped at 1.594 us
+
+The logic testbench contains no kit resistor or capacitor, so fast_wcs repeats fast_hot_low there, as it does for switch_tran and array_dc.
+
+Every row of the specification holds at every crossing. The least margins are pm_filter at fast_hot_low (62.5 degrees) and f3db at fast_wcs (121.7 kHz). The open-loop margin of opamp_ol falls to 56.4 degrees at fast_hot_low, but no row holds it: that testbench biases one op-amp from a bench current and pairs the dump follower's compensation (3 pF, 2.7 kohm) with the filter's 10 pF load, which no loop of the design does. Each loop measured with its own load and compensation keeps more than 60 degrees.
+
+Logic testbench stops at fast and hot at 1.08 V
+-----------------------------------------------
+
+logic_tran stopped at fast_hot_low and at fast_wcs with "timestep too small" at 1.594 us, naming the node clk, at the rising clock edge of the 25th cycle. The testbench drives the clock pins of all 36 flip-flops from its pulse source through 100 ohm, which is the case that stopped whole_mid at a falling edge. With a kit buffer (sg13g2_buf_4) and 20 fF of wire between the source and clk, the same run finished its 2.6 us at fast_hot_low with the right channel codes at every sampled phase, in 707 s of CPU. It also passed at slow_cold and slow_bcs. logic_tran now takes the IP's clock tree (circuits/pendith.sp) in place of that trial buffer, and with it, and its own tightened tolerances, it stopped at 1.969 us at the typical corner. The clock-pin wire load that lets whole_mid pass has not been tried in logic_tran, which has no row, so the logic alone on transistors is not shown working at ff, 1.08 V and 85 C. The item stands in signoff/pending.
+
+Bit skew at the crossings
+-------------------------
+
+switch_tran reads 0.45 ns of skew between bit 7 and bit 0 with slow transistors at 1.08 V (slow_cold, slow_bcs) and 0.31 ns with fast ones, against 0.30 ns at the typical corner and a budget of 0.2 ns. Measured in the same deck run by hand, the skew at slow_cold splits into 0.09 ns in the split stage at the switch input, 0.08 ns in the gate driver and 0.28 ns between the gate and the output current (0.06, 0.05 and 0.19 ns at the typical corner). The split stage has the same size for every bit, while the driver behind it scales with the switch. The largest part comes from the bit-7 common node, which carries 128 unit drains and 100 fF of estimated wire. Slow transistors at low supply lengthen all three parts by about half. The skew through pendith_dac with the drawn array is in the section below. It stays an open item.
+
+Follower testbench slow at code 510
+-----------------------------------
+
+dump_ac took 1107 s of CPU at slow_cold and 322 s at fast_hot_low, against 14 to 17 s at the other two crossings. Every operating point at code 510 took about 5 minutes of dynamic gmin stepping at slow_cold, both from the code-0 solution and from a cold start, and ended at the expected solution (dump node at 0.498 V). The testbench now sets a nodeset of the dump node at 0.46 x vdd, where the follower holds it at every code. That brought it to about 20 s at slow_cold, with the same margins at all four crossings and at the three locked corners (72.7, 76.8 and 67.9 degrees at tt, slow and fast).
