@@ -276,3 +276,8 @@ Follower testbench slow at code 510
 -----------------------------------
 
 dump_ac took 1107 s of CPU at slow_cold and 322 s at fast_hot_low, against 14 to 17 s at the other two crossings. Every operating point at code 510 took about 5 minutes of dynamic gmin stepping at slow_cold, both from the code-0 solution and from a cold start, and ended at the expected solution (dump node at 0.498 V). The testbench now sets a nodeset of the dump node at 0.46 x vdd, where the follower holds it at every code. That brought it to about 20 s at slow_cold, with the same margins at all four crossings and at the three locked corners (72.7, 76.8 and 67.9 degrees at tt, slow and fast).
+
+CI over its time budget
+-----------------------
+
+One CI run on a clean clone (commit 750401f, 8 cores) took 70.6 minutes and 224.6 CPU minutes, against a budget of 30 minutes and 180 CPU minutes. whole_tone took 38.4 and 38.6 minutes at tt and slow and 68.4 minutes at fast, and whole_mid 19.5 to 21.9 minutes a corner. On a 34.4 us record the tone's window check read 0.011, 0.069 and 0.004 dB at tt, slow and fast, so the slow corner leaves some room to shorten the record, but the tone's start transient (near 50 LSB, decaying with a time constant of 1.8 us at slow) keeps it above 30 us. A 3 us trial of whole_tone showed the same number of timepoints at fast and tt, each costing 1.75 times the CPU at fast. tia_ac also spent 4.1 minutes at the fast corner, against 0.5 minutes elsewhere, in the same kind of slow operating point that the nodeset cured in dump_ac. No fix is made yet. whole_tone's guard is 120 minutes, so the fast run finishes inside it on a slower machine, and the CI time stays an open item in signoff/pending.

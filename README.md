@@ -19,28 +19,32 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice by `signoff run signoff/pendith.toml` in one full CI run of `.ci/run` on a clean clone on this machine. The slow and fast figures of dither_shift come from `signoff sim signoff/pendith.toml dither_charge --corner slow` (and fast), because CI runs that row at the typical corner only. Rows that are not met, or not built yet, are listed in `signoff/pending`.
+Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 750401f, 8 cores, empty HOME), made by `signoff run signoff/pendith.toml` and `signoff run signoff/pendith_array.toml`. The unit array is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction. The other blocks are schematics with estimated wire loads. whole_mid runs the logic on transistors, and whole_tone runs it as its gate-level netlist in d_cosim. Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
-| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -64.3 | -62.0 | -62.7 | whole_tone | schematic, logic as gate-level netlist in d_cosim |
-| inl: static INL of each channel, worst of 20 seeds | at most 1.0 LSB | 0.200 | 0.282 | 0.174 | array_dc | schematic |
-| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 67.4 | 71.2 | 63.4 | tia_ac | schematic |
-| pm_filter: filter buffer loop | at least 60 deg | 68.7 | 74.3 | 62.8 | filter_ac | schematic |
-| f3db: filter -3 dB frequency | 110 to 200 kHz | 148.2 | 123.7 | 179.8 | filter_ac | schematic |
-| pm_dump: dump node follower loop (project row) | at least 60 deg | 72.7 | 76.8 | 67.9 | dump_ac | schematic |
-| dither_shift: mean move when the dither starts (project row) | at most 0.25 LSB | 0.068 | 0.146 | 0.172 | dither_charge | schematic, logic in d_cosim |
-| residual, power | 0.5 LSB, 1.8 mW | not measured | not measured | not measured | whole_mid | schematic, logic on transistors |
-| thd, thd_gain, agreement | | not built | | | model, agreement | model |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | not built | | | logic_tb, logic_flow | RTL, routed logic |
+| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -64.9 | -66.6 | -62.6 | whole_tone | extracted array, logic in d_cosim |
+| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.011 | 0.069 | 0.004 | whole_tone | extracted array, logic in d_cosim |
+| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.028 | 0.033 | 0.038 | whole_mid | extracted array, logic on transistors |
+| power: supply power with the dither running | at most 1.8 mW | 0.656 | 0.559 | 0.750 | whole_mid | extracted array, logic on transistors |
+| inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.276 | 0.354 | 0.229 | array_dc | extracted array |
+| array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | 0.264 | 0.285 | 0.225 | array_inl | extracted array |
+| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 66.6 | 71.2 | 62.8 | tia_ac | extracted array |
+| pm_filter: filter buffer loop | at least 60 deg | 68.7 | 74.3 | 62.8 | filter_ac | extracted array |
+| f3db: filter -3 dB frequency | 110 to 200 kHz | 148.2 | 123.7 | 179.7 | filter_ac | extracted array |
+| pm_dump: dump node follower loop (project row) | at least 60 deg | 72.7 | 76.8 | 67.9 | dump_ac | extracted array |
 
-whole_mid runs past its 45 minutes at every corner (see the design notes), so the residual and power rows are open. The tone figures are one period of the plain test tone after 12 us of settling, taken from `whole_tone.txt` by `scripts/spectrum.py thd`.
+The residual is the peak to peak of the filter output over one dither period, after the straight line between the window's ends (the drift of the mean, which still settles after the dither starts) is removed. The array's own configuration passes DRC (zero errors in the kit's KLayout deck), LVS and extraction, and both planted faults are caught in this run: the shorted nulling resistor fails pm_filter, and the strapped drain fails the array's LVS.
+
+The dither shift (the move of the mean TIA output when the dither starts, a row of the project's own with a bar of 0.25 LSB) is measured by `make dither`, outside CI because of CI time. With the extracted array it read 0.087 LSB at the typical corner (`signoff sim signoff/pendith.toml dither_charge --corner tt`). On the schematic it read 0.068, 0.146 and 0.172 LSB at tt, slow and fast. The crossings of the specification's ranges (`make crossings`, outside CI) are recorded in the design notes.
+
+No release can be cut while `signoff/pending` holds a row of the specification. Today these are thd, thd_gain, agreement, logic_bench, logic_reset, flow_setup, flow_hold and flow_routing, whose model, logic testbench and flow are not built yet.
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus shim (ivlng), Icarus Verilog, Yosys and Python 3 with NumPy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. Its last line decides: only SIGNOFF PASS is signed off.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus shim (ivlng), Icarus Verilog, Yosys, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and Python 3 with NumPy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. Its last line decides: only SIGNOFF PASS is signed off.
 
-Run the main job, the 50 kHz tone on transistors at the typical corner (the logic is synthesised first):
+Run the main job, the 50 kHz tone on transistors at the typical corner (the logic is synthesised and the array drawn first):
 
 ```
 make tone
@@ -52,7 +56,7 @@ Run the project's own tests (the measurement scripts and the netlist converter):
 make test
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of it from a clean clone. `make pending` prints the open items.
+`make signoff` runs `signoff run` on the two configurations side by side (signoff/pendith.toml and the array's own signoff/pendith_array.toml), and `.ci/run` does all of it from a clean clone. `make layout` draws the array into build/layout, and `make layout-picture` redraws doc/pendith_array.png from it. `make dither` and `make crossings` run the benches that stay out of CI. `make pending` prints the open items.
 
 ## Layout of the repository
 
@@ -61,19 +65,25 @@ make test
 | circuits/ | one hand-written SPICE subcircuit a block |
 | rtl/ | the dither generator and code splitter in SystemVerilog |
 | benches/ | ngspice decks, and the d_cosim wrappers in benches/cosim/ |
-| scripts/ | the logic build and the INL, THD, residual and power measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the scripts, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design notes |
+| scripts/ | the logic build, the array's layout script (scripts/layout/array.py) and the INL, THD, residual and power measurements |
+| signoff/ | the sign-off configurations, the locked limits, the pending list, and the crossings configuration in signoff/crossings/ |
+| tests/ | tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review table, the design notes and the array's picture, which `make layout-picture` writes |
 
 ## CI time
 
-One full run of `.ci/run` on a clean clone, on this machine's 8 cores with an empty HOME, took 2752 s (45.9 minutes), of which `signoff run` took 2745 s. The run is set by the whole-circuit benches, which signoff runs side by side:
+The CI run of the results above took 4234 s (70.6 minutes) of wall time and 224.6 minutes of CPU (user and system time of `.ci/run` and every process under it) on this machine's 8 cores, of which `signoff run` took 4223 s. That is over the budget of 30 minutes on 8 cores and 180 CPU minutes, and a machine of 2 cores would take at least 112 minutes, close to its limit of 120 minutes. The item stands in `signoff/pending`.
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| whole_tone (wall time, ngspice and the Icarus thread) | 34.7 min | 34.4 min | 33.8 min |
-| whole_mid | stopped at 45 min | stopped at 45 min | stopped at 45 min |
-| dither_charge | 11.4 min | not run in CI | not run in CI |
+The wall time of each run below is taken from the times of its files (its deck written, its last output written). Every ngspice run holds one core, so its CPU time is near its wall time. The d_cosim runs hold one core too, because the Icarus thread used about 1 s of CPU in 8.7 minutes of one whole_tone run.
 
-The run passes 45 minutes because the three whole_mid runs use their whole 45 minutes each. To keep the tone runs inside their own 45 minutes, CI runs the dither_shift row at the typical corner only, since every d_cosim run holds two cores.
+| Bench | Runs | tt | slow | fast | Total |
+|---|---|---|---|---|---|
+| whole_tone (34.4 us, logic in d_cosim) | 3 | 38.4 min | 38.6 min | 68.4 min | 145.4 min |
+| whole_mid (3 us, logic on transistors) | 3 | 20.4 min | 21.9 min | 19.5 min | 61.8 min |
+| array_dc (20 seeds a corner) | 60 | 3.4 min | 2.9 min | 2.7 min | 8.9 min |
+| tia_ac | 3 | 0.5 min | 0.5 min | 4.1 min | 5.2 min |
+| dump_ac | 3 | 0.3 min | 0.4 min | 0.2 min | 1.0 min |
+| filter_ac | 3 | 0.3 min | 0.3 min | 0.2 min | 0.7 min |
+| array_inl (signoff/pendith_array.toml, 20 seeds a corner) | 60 | 1.7 min | 1.1 min | 1.0 min | 3.7 min |
+
+The faults took 45 s (filter_ac three times with the shorted nulling resistor) and 4 s (the array's LVS with the strapped drain), and DRC, LVS and extraction of the array 31 s. The two configurations run side by side, so the wall time is set by the slowest run, whole_tone at the fast corner. Its timepoints a clock are the same as at tt, but each costs about 1.75 times the CPU (a 3 us trial: 354 s at fast against 204 s at tt). The tone record cannot be much shorter, because the tone's own start leaves a transient that must decay through the filter's poles before the window one dither period earlier reads within 0.5 dB at the slow corner. whole_mid costs 20 to 30 s of CPU a clock with the logic on transistors. dither_charge (about 13 minutes a corner) runs outside CI by `make dither`.
