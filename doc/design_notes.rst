@@ -280,4 +280,4 @@ dump_ac took 1107 s of CPU at slow_cold and 322 s at fast_hot_low, against 14 to
 CI over its time budget
 -----------------------
 
-One CI run on a clean clone (commit 750401f, 8 cores) took 70.6 minutes and 224.6 CPU minutes, against a budget of 30 minutes and 180 CPU minutes. whole_tone took 38.4 and 38.6 minutes at tt and slow and 68.4 minutes at fast, and whole_mid 19.5 to 21.9 minutes a corner. On a 34.4 us record the tone's window check read 0.011, 0.069 and 0.004 dB at tt, slow and fast, so the slow corner leaves some room to shorten the record, but the tone's start transient (near 50 LSB, decaying with a time constant of 1.8 us at slow) keeps it above 30 us. A 3 us trial of whole_tone showed the same number of timepoints at fast and tt, each costing 1.75 times the CPU at fast. tia_ac also spent 4.1 minutes at the fast corner, against 0.5 minutes elsewhere, in the same kind of slow operating point that the nodeset cured in dump_ac. No fix is made yet. whole_tone's guard is 120 minutes, so the fast run finishes inside it on a slower machine, and the CI time stays an open item in signoff/pending.
+One CI run on a clean clone (commit 750401f, 8 cores) took 70.6 minutes and 224.6 CPU minutes, against a budget of 30 minutes and 180 CPU minutes. whole_tone took 38.4 and 38.6 minutes at tt and slow and 68.4 minutes at fast, and whole_mid 19.5 to 21.9 minutes a corner. On a 34.4 us record the tone's window check read 0.011, 0.069 and 0.004 dB at tt, slow and fast, so the slow corner leaves some room to shorten the record, but the tone's start transient (near 50 LSB, decaying with a time constant of 1.8 us at slow) keeps it above 30 us. A 3 us trial of whole_tone showed the same number of timepoints at fast and tt, each costing 1.75 times the CPU at fast. In 4 us trials at tt, a maximum step of 10 or 20 ns in place of 5 ns, trtol = 20, 1 ns bridge edges and KLU each left the count of timepoints within 5 % (about 145 a clock, most of them in the 2.5 ns after each rising edge, where the switches move). tia_ac also spent 4.1 minutes at the fast corner, against 0.5 minutes elsewhere, in the same kind of slow operating point that the nodeset cured in dump_ac. No fix is made yet. whole_tone's guard is 120 minutes, so the fast run finishes inside it on a slower machine, and the CI time stays an open item in signoff/pending.
