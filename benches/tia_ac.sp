@@ -49,6 +49,10 @@ xfilter vtia out vbamp vdd 0 pendith_filter
 cload out 0 10p
 rload out 0 100k
 
+* Start every operating point with the dump node at vcm, where the follower holds it at every code.
+* Without it, the operating point at code 510 took about 4 minutes of gmin stepping at ff, 1.32 V and 85 C.
+.nodeset v(dump)={0.46*vdd}
+
 .control
 save v(drive) v(vtia) v(iout) v(vcm) vinject#branch vdd
 

@@ -62,6 +62,16 @@ xdut a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 iref out vdd 0 pendith_core
 cload out 0 10p
 rload out 0 100k
 
+* Solver settings, for CI time
+* A charge tolerance of 1 pC in place of 10 fC lets the step grow on the small
+* nodes of the switches and buffers, while the nodes that carry the tone (the
+* filter's capacitors and the 10 pF load, several pC each) keep the step control
+* of reltol. It cut a tt run's iterations 3.2 times and moved THD by at most
+* 0.2 dB at the three corners (0.09 dB at tt). KLU keeps the fast corner's
+* factor time at tt's: the default solver spent half of a fast run reordering
+* its pivots.
+.options chgtol=1e-12 klu
+
 * Settle 14 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
 * The tone starts from rest at midscale, which leaves a transient near 50 LSB that decays with the filter's poles (1.5 us at tt, 1.8 us at slow).
 * The window one dither period earlier then starts 12 us after the tone. Runs of 36.4 us cut at this length read a shift of 0.06 dB at slow and 0.01 dB at tt.

@@ -280,4 +280,10 @@ dump_ac took 1107 s of CPU at slow_cold and 322 s at fast_hot_low, against 14 to
 CI over its time budget
 -----------------------
 
-One CI run on a clean clone (commit 750401f, 8 cores) took 70.6 minutes and 224.6 CPU minutes, against a budget of 30 minutes and 180 CPU minutes. whole_tone took 38.4 and 38.6 minutes at tt and slow and 68.4 minutes at fast, and whole_mid 19.5 to 21.9 minutes a corner. On a 34.4 us record the tone's window check read 0.011, 0.069 and 0.004 dB at tt, slow and fast, so the slow corner leaves some room to shorten the record, but the tone's start transient (near 50 LSB, decaying with a time constant of 1.8 us at slow) keeps it above 30 us. A 3 us trial of whole_tone showed the same number of timepoints at fast and tt, each costing 1.75 times the CPU at fast. In 4 us trials at tt, a maximum step of 10 or 20 ns in place of 5 ns, trtol = 20, 1 ns bridge edges and KLU each left the count of timepoints within 5 % (about 145 a clock, most of them in the 2.5 ns after each rising edge, where the switches move). tia_ac also spent 4.1 minutes at the fast corner, against 0.5 minutes elsewhere, in the same kind of slow operating point that the nodeset cured in dump_ac. No fix is made yet. whole_tone's guard is 120 minutes, so the fast run finishes inside it on a slower machine, and the CI time stays an open item in signoff/pending.
+One CI run on a clean clone (commit 750401f, 8 cores) took 70.6 minutes and 224.6 CPU minutes, against a budget of 30 minutes and 180 CPU minutes. whole_tone took 38.4 and 38.6 minutes at tt and slow and 68.4 minutes at fast, and whole_mid 19.5 to 21.9 minutes a corner. On a 34.4 us record the tone's window check read 0.011, 0.069 and 0.004 dB at tt, slow and fast, so the slow corner leaves some room to shorten the record, but the tone's start transient (near 50 LSB, decaying with a time constant of 1.8 us at slow) keeps it above 30 us. tia_ac also spent 4.1 minutes at the fast corner, against 0.5 minutes elsewhere.
+
+Cause. Shortened copies of the benches were profiled by hand with ngspice's ``rusage all``, outside CI (the copies were not kept). About 90 % of each run goes into loading the matrix, that is into evaluating the PSP103 transistors through OSDI. The extracted array (510 units and 102 dummies) costs about 13 % more than its schematic, so the array is not the cost. In whole_tone the step is held short by the charge tolerance (chgtol, 10 fC by default) on the small nodes of the switches and buffers: a maximum step of 10 or 20 ns in place of 5 ns, trtol = 20, abstol, itl4, 1 ns bridge edges, trapezoidal integration and KLU each left the count of iterations within 5 % (about 145 timepoints a clock, most of them in the 2.5 ns after each rising edge), while chgtol = 1 pC cut it 3.2 times. The fast corner took the same timepoints as tt at 1.75 times the CPU each, and in a 3 us trial at fast the default sparse solver spent 192 s of 402 s factoring, most of it reordering pivots. With KLU a 1.5 us trial factored in 71 s at fast against 67 s at tt. tia_ac's fast run spent its 4 minutes in gmin stepping at the operating point of code 510, the same kind of slow operating point that the nodeset cured in dump_ac.
+
+Fix. whole_tone sets ``chgtol=1e-12`` and ``klu``. The nodes that carry the tone (the filter's capacitors and the 10 pF load) hold several pC, so reltol still controls the step on them. On the full 34.4 us record (``signoff sim signoff/pendith.toml whole_tone --corner tt``, then ``--corner slow,fast -j 2``, by hand outside CI) the THD moved from -64.89 to -64.98 dBc at tt, from -66.58 to -66.38 dBc at slow and from -62.56 to -62.60 dBc at fast, and the window check from 0.011 to 0.011 dB, 0.069 to 0.031 dB and 0.004 to 0.003 dB. The slow and fast runs took 6.6 and 6.8 minutes each, run side by side on an otherwise idle machine, and the tt run, alone, 6.5 minutes. whole_tone's guard is now 60 minutes. tia_ac sets a nodeset of the dump node at 0.46 x vdd, as dump_ac does: its fast run took 25 s with the same margin (62.77 degrees).
+
+Failed attempts on whole_mid. The same kind of loosening on whole_mid stopped with 'timestep too small' at one corner or more, each tried on a 0.6 to 3 us record by hand: chgtol = 5e-14, 1e-13 and 1e-12, a larger itl4, and trapezoidal integration with chgtol = 1e-13 (which passed slow and fast, residual 0.031 and 0.038 LSB, and stopped at tt). chgtol = 3e-14 passed a 0.6 us trial only 10 % faster. whole_mid keeps its settings (Gear integration, the default charge tolerance, KLU) and its 20 to 22 minutes a corner, which now set CI's wall time. Its three runs hold three cores, side by side with the rest, so the wall time stays near one whole_mid run on a machine of 8 cores.

@@ -55,7 +55,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - R9
      - CI did not fit a machine of 2 cores and 120 minutes.
      - Serious
-     - The two configurations run side by side, dither_charge is a make target whose figures are recorded, and each whole-circuit bench keeps to the record that it needs.
+     - The two configurations run side by side, dither_charge is a make target whose figures are recorded, each whole-circuit bench keeps to the record that it needs, whole_tone runs with a charge tolerance of 1 pC and KLU, and tia_ac starts from a nodeset of the dump node.
      - The CI time table in the README
    * - R10
      - The logic's SPICE netlist carried no wire loads.
