@@ -286,4 +286,6 @@ Cause. Shortened copies of the benches were profiled by hand with ngspice's ``ru
 
 Fix. whole_tone sets ``chgtol=1e-12`` and ``klu``. The nodes that carry the tone (the filter's capacitors and the 10 pF load) hold several pC, so reltol still controls the step on them. On the full 34.4 us record (``signoff sim signoff/pendith.toml whole_tone --corner tt``, then ``--corner slow,fast -j 2``, by hand outside CI) the THD moved from -64.89 to -64.98 dBc at tt, from -66.58 to -66.38 dBc at slow and from -62.56 to -62.60 dBc at fast, and the window check from 0.011 to 0.011 dB, 0.069 to 0.031 dB and 0.004 to 0.003 dB. The slow and fast runs took 6.6 and 6.8 minutes each, run side by side on an otherwise idle machine, and the tt run, alone, 6.5 minutes. whole_tone's guard is now 60 minutes. tia_ac sets a nodeset of the dump node at 0.46 x vdd, as dump_ac does: its fast run took 25 s with the same margin (62.77 degrees).
 
-Failed attempts on whole_mid. The same kind of loosening on whole_mid stopped with 'timestep too small' at one corner or more, each tried on a 0.6 to 3 us record by hand: chgtol = 5e-14, 1e-13 and 1e-12, a larger itl4, and trapezoidal integration with chgtol = 1e-13 (which passed slow and fast, residual 0.031 and 0.038 LSB, and stopped at tt). chgtol = 3e-14 passed a 0.6 us trial only 10 % faster. whole_mid keeps its settings (Gear integration, the default charge tolerance, KLU) and its 20 to 22 minutes a corner, which now set CI's wall time. Its three runs hold three cores, side by side with the rest, so the wall time stays near one whole_mid run on a machine of 8 cores.
+Failed attempts on whole_mid. The same kind of loosening on whole_mid stopped with 'timestep too small' at one corner or more, each tried on a 0.6 to 3 us record by hand: chgtol = 5e-14, 1e-13 and 1e-12, a larger itl4, and trapezoidal integration with chgtol = 1e-13 (which passed slow and fast, residual 0.031 and 0.038 LSB, and stopped at tt). chgtol = 3e-14 passed a 0.6 us trial only 10 % faster. whole_mid keeps its settings (Gear integration, the default charge tolerance, KLU). Its three runs hold three cores, side by side with the rest, so the wall time stays near one whole_mid run on a machine of 8 cores.
+
+Result. The CI run on a clean clone of commit b6a1c79 (8 cores, empty HOME) took 15.3 minutes and 69.4 CPU minutes, with whole_mid at 12.7 to 14.1 minutes a corner and whole_tone at 7.0 to 7.5. The same whole_mid deck had taken 19.5 to 21.9 minutes in the run of commit 750401f, so this machine's speed varied by about 1.6 times between the two runs; the budget holds at the slower speed too (the CI time table in the README). The open item of the CI time is closed.

@@ -19,12 +19,12 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 750401f, 8 cores, empty HOME), made by `signoff run signoff/pendith.toml` and `signoff run signoff/pendith_array.toml`. The unit array is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction. The other blocks are schematics with estimated wire loads. whole_mid runs the logic on transistors, and whole_tone runs it as its gate-level netlist in d_cosim. Rows that are not met, or not built yet, are listed in `signoff/pending`.
+Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit b6a1c79, 8 cores, empty HOME), made by `signoff run signoff/pendith.toml` and `signoff run signoff/pendith_array.toml`. The unit array is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction. The other blocks are schematics with estimated wire loads. whole_mid runs the logic on transistors, and whole_tone runs it as its gate-level netlist in d_cosim. Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
-| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -64.9 | -66.6 | -62.6 | whole_tone | extracted array, logic in d_cosim |
-| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.011 | 0.069 | 0.004 | whole_tone | extracted array, logic in d_cosim |
+| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -65.0 | -66.4 | -62.6 | whole_tone | extracted array, logic in d_cosim |
+| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.011 | 0.031 | 0.003 | whole_tone | extracted array, logic in d_cosim |
 | residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.028 | 0.033 | 0.038 | whole_mid | extracted array, logic on transistors |
 | power: supply power with the dither running | at most 1.8 mW | 0.656 | 0.559 | 0.750 | whole_mid | extracted array, logic on transistors |
 | inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.276 | 0.354 | 0.229 | array_dc | extracted array |
@@ -72,18 +72,20 @@ make test
 
 ## CI time
 
-The CI run of the results above took 4234 s (70.6 minutes) of wall time and 224.6 minutes of CPU (user and system time of `.ci/run` and every process under it) on this machine's 8 cores, of which `signoff run` took 4223 s. That is over the budget of 30 minutes on 8 cores and 180 CPU minutes, and a machine of 2 cores would take at least 112 minutes, close to its limit of 120 minutes. The item stands in `signoff/pending`.
+The CI run of the results above took 916 s (15.3 minutes) of wall time and 69.4 minutes of CPU (4161 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, of which the two `signoff run` side by side took 908 s. The budget is 30 minutes on 8 cores and 180 CPU minutes.
 
-The wall time of each run below is taken from the times of its files (its deck written, its last output written). Every ngspice run holds one core, so its CPU time is near its wall time. The d_cosim runs hold one core too, because the Icarus thread used about 1 s of CPU in 8.7 minutes of one whole_tone run.
+The wall time of each run below is taken from the times of its files (its deck written, its last output written). Every ngspice run holds one core, so its CPU time is near its wall time. Each d_cosim run (whole_tone) is counted as two cores, for the Icarus thread that it holds, although that thread used about 1 s of CPU in one 8.7-minute run.
 
-| Bench | Runs | tt | slow | fast | Total |
-|---|---|---|---|---|---|
-| whole_tone (34.4 us, logic in d_cosim) | 3 | 38.4 min | 38.6 min | 68.4 min | 145.4 min |
-| whole_mid (3 us, logic on transistors) | 3 | 20.4 min | 21.9 min | 19.5 min | 61.8 min |
-| array_dc (20 seeds a corner) | 60 | 3.4 min | 2.9 min | 2.7 min | 8.9 min |
-| tia_ac | 3 | 0.5 min | 0.5 min | 4.1 min | 5.2 min |
-| dump_ac | 3 | 0.3 min | 0.4 min | 0.2 min | 1.0 min |
-| filter_ac | 3 | 0.3 min | 0.3 min | 0.2 min | 0.7 min |
-| array_inl (signoff/pendith_array.toml, 20 seeds a corner) | 60 | 1.7 min | 1.1 min | 1.0 min | 3.7 min |
+| Bench | Runs | tt | slow | fast | Total | Core-minutes |
+|---|---|---|---|---|---|---|
+| whole_mid (3 us, logic on transistors) | 3 | 13.2 min | 14.1 min | 12.7 min | 39.9 min | 39.9 |
+| whole_tone (34.4 us, logic in d_cosim) | 3 | 7.0 min | 7.2 min | 7.5 min | 21.7 min | 43.4 |
+| array_dc (20 seeds a corner) | 60 | 1.7 min | 1.5 min | 1.6 min | 4.8 min | 4.8 |
+| array_inl (signoff/pendith_array.toml, 20 seeds a corner) | 60 | 0.9 min | 0.7 min | 0.7 min | 2.2 min | 2.2 |
+| tia_ac | 3 | 0.3 min | 0.3 min | 0.3 min | 0.9 min | 0.9 |
+| dump_ac | 3 | 0.2 min | 0.2 min | 0.1 min | 0.5 min | 0.5 |
+| filter_ac | 3 | 0.2 min | 0.2 min | 0.1 min | 0.4 min | 0.4 |
 
-The faults took 45 s (filter_ac three times with the shorted nulling resistor) and 4 s (the array's LVS with the strapped drain), and DRC, LVS and extraction of the array 31 s. The two configurations run side by side, so the wall time is set by the slowest run, whole_tone at the fast corner. Its timepoints a clock are the same as at tt, but each costs about 1.75 times the CPU (a 3 us trial: 354 s at fast against 204 s at tt). The tone record cannot be much shorter, because the tone's own start leaves a transient that must decay through the filter's poles before the window one dither period earlier reads within 0.5 dB at the slow corner. whole_mid costs 20 to 30 s of CPU a clock with the logic on transistors. dither_charge (about 13 minutes a corner) runs outside CI by `make dither`.
+The faults took 27 s (filter_ac three times with the shorted nulling resistor) and 3 s (the array's LVS with the strapped drain), and DRC, LVS and extraction of the array 16 s. The logic build, the layout and the tests take under a minute. The two configurations run side by side, so the wall time on 8 cores is set by the slowest run, whole_mid at the slow corner.
+
+On 2 cores the runs above add up to about 93 core-minutes, so CI would take about 47 minutes plus the minute of building, against the limit of 120 minutes. The same whole_mid deck took 19.5 to 21.9 minutes a corner in an earlier CI run on this machine (commit 750401f), so run times here vary by about 1.6 times from one run to another. At that speed CI would take about 25 minutes on 8 cores, 111 CPU minutes and 75 minutes on 2 cores, all inside the budget. The time guards (60 minutes for whole_mid and whole_tone) are over four times the longest run. The model, its agreement run and the logic's flow, not built yet, have to fit in what is left of the 180 CPU minutes. dither_charge (about 13 minutes a corner) runs outside CI by `make dither`, and the crossings by `make crossings`.
