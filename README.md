@@ -72,7 +72,7 @@ make test
 
 ## CI time
 
-The CI run of the results above took 916 s (15.3 minutes) of wall time and 69.4 minutes of CPU (4161 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, of which the two `signoff run` side by side took 908 s. The budget is 30 minutes on 8 cores and 180 CPU minutes.
+The CI run of the results above took 916 s (15.3 minutes) of wall time and 69.4 minutes of CPU (4161 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, of which the two `signoff run` side by side took 908 s. The budget is 30 minutes on 8 cores and 180 CPU minutes. A second CI run on a clean clone of commit f665619 (a comment changed in whole_tone.sp) took 838 s (14.0 minutes) and 63.8 CPU minutes, with every figure the same.
 
 The wall time of each run below is taken from the times of its files (its deck written, its last output written). Every ngspice run holds one core, so its CPU time is near its wall time. Each d_cosim run (whole_tone) is counted as two cores, for the Icarus thread that it holds, although that thread used about 1 s of CPU in one 8.7-minute run.
 
