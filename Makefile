@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout layout-picture test tone mid dither signoff pending clean
+.PHONY: all logic layout layout-picture test tone mid dither signoff thd-gain pending clean
 
 all: logic
 
@@ -53,6 +53,10 @@ signoff: logic layout
 		echo "signoff run signoff/pendith_array.toml"; cat build/signoff_array.log; \
 		echo "signoff: pendith exit $$main_status, pendith_array exit $$array_status"; \
 		[ $$main_status -eq 0 ] && [ $$array_status -eq 0 ]
+
+# Judge the dither gain on the seed worst without dither, from the last sign-off run
+thd-gain:
+	python3 scripts/thd_gain.py build/signoff/pendith/spec/values.csv
 
 pending:
 	@cat signoff/pending
