@@ -66,6 +66,11 @@ meas ac f3db_hz when corner=0 fall=1
 let f3db_khz = f3db_hz / 1e3
 print dcgain_db f3db_khz
 
+* write the response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata filter_response.txt response
+
 * inject a voltage
 alter istimulus acmag = 0
 alter vinject acmag = 1
