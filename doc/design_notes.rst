@@ -289,3 +289,8 @@ Fix. whole_tone sets ``chgtol=1e-12`` and ``klu``. The nodes that carry the tone
 Failed attempts on whole_mid. The same kind of loosening on whole_mid stopped with 'timestep too small' at one corner or more, each tried on a 0.6 to 3 us record by hand: chgtol = 5e-14, 1e-13 and 1e-12, a larger itl4, and trapezoidal integration with chgtol = 1e-13 (which passed slow and fast, residual 0.031 and 0.038 LSB, and stopped at tt). chgtol = 3e-14 passed a 0.6 us trial only 10 % faster. whole_mid keeps its settings (Gear integration, the default charge tolerance, KLU). Its three runs hold three cores, side by side with the rest, so the wall time stays near one whole_mid run on a machine of 8 cores.
 
 Result. The CI run on a clean clone of commit b6a1c79 (8 cores, empty HOME) took 15.3 minutes and 69.4 CPU minutes, with whole_mid at 12.7 to 14.1 minutes a corner and whole_tone at 7.0 to 7.5. The same whole_mid deck had taken 19.5 to 21.9 minutes in the run of commit 750401f, so this machine's speed varied by about 1.6 times between the two runs; the budget holds at the slower speed too (the CI time table in the README). The open item of the CI time is closed.
+
+Logic testbench read known outputs as unknown
+---------------------------------------------
+
+In Icarus 13, ``if ($isunknown(...))`` took its true branch for known values, although the same call printed 0, so every sample of a, b and ovr counted as unknown. The testbench now compares the reduction XOR of the three outputs with ``1'bx``. A failed check also printed a line starting with ERROR, which makes signoff void a command bench's run, so a broken design gave a void run in place of a failing figure. The testbench prints MISMATCH instead. With both fixes, logic_tb reads 0 failures and 0 unknown outputs in 42,507 checks of each view (RTL and gate level), and the planted odd-LSB fault gives 17,236 failures.
