@@ -1,0 +1,317 @@
+"""Pendith block runs for the model"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import inl  # noqa: E402
+import fits  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+DECKS = Path(__file__).resolve().parent / "decks"
+LEVEL_FILES = ["dac.sp", "tia.sp", "filter.sp", "dump.sp"]
+CORE_FILE = "core.sp"
+
+TIA_NAMES = ["current_a", "vtia_v", "iout_v", "vcm_v"]
+TIA_CURRENTS = [0, 32e-6, 48e-6, 64e-6, 96e-6, 128e-6, 160e-6, 192e-6, 208e-6, 224e-6, 255e-6]
+
+# Fit the TIA over the currents that the model draws (codes 127 to 383, 63.5 to 191.5 uA
+# at the nominal unit) with room for the unit's spread. The transfer bends near zero
+# current, where the op-amp's output stage runs on its sink alone, and a quadratic
+# over 0 to 255 uA missed the points by 60 uV (0.1 LSB) at tt.
+TIA_FIT_SPAN = (48e-6, 208e-6)
+MIDSCALE_CURRENT = 128e-6
+FULL_SCALE = 0.30
+FILTER_STEPS = [0.0, 0.15, 0.30]
+
+# Fit the filter up to the tone's fifth harmonic and a little over. Above that the
+# buffer's own poles add phase (8 degrees at 1 MHz at tt), which a biquad can't follow.
+FILTER_FIT_STOP = 300e3
+CLOCK = 16e6
+
+# Fit bounds in volts: 0.03 LSB (of 0.59 mV) for the TIA, 0.1 LSB for the filter's DC line
+TIA_FIT_LIMIT = 18e-6
+FILTER_DC_LIMIT = 60e-6
+FILTER_AC_LIMIT = 0.03
+
+
+# ngspice goes on with the control block after a failed analysis, so its log is read for these.
+# A failed gmin stepping is no failure, because source stepping then takes over.
+FAILURE_MARKERS = ("error", "aborted", "simulation interrupted", "timestep too small", "iteration limit")
+
+
+class BlockError(Exception):
+    pass
+
+
+def environment():
+    """Corner, supply, temperature and seed of this run, and its folder."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        seed = os.environ.get("SIGNOFF_SEED", "")
+    except KeyError as error:
+        raise BlockError(f"the environment has no {error.args[0]}") from None
+    except ValueError as error:
+        raise BlockError(f"the environment holds a value that is not a number: {error}") from None
+    for path in (folder, header, netlist):
+        if not path.exists():
+            raise BlockError(f"{path} does not exist")
+    if not vdd > 0:
+        raise BlockError(f"SIGNOFF_VDD is {vdd}")
+    return {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "corner": corner, "temp": temp,
+            "seed": seed}
+
+
+def write_levels(folder, names):
+    """Copy the higher-level subcircuits without their .include lines, so every leaf comes from the netlist."""
+    lines = []
+    for name in names:
+        source = ROOT / "circuits" / name
+        lines.append(f"* {source.name}, copied without its .include lines")
+        for line in source.read_text().splitlines():
+            if line.strip().lower().startswith(".include"):
+                continue
+            lines.append(line)
+    path = folder / "levels.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_deck(template, folder, run, values):
+    text = (DECKS / template).read_text()
+    values = {"HEADER": run["header"], "NETLIST": run["netlist"], **values}
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BlockError(f"{template} keeps the placeholder {left[0]} after its values were set")
+    path = folder / template
+    path.write_text(text)
+    return path
+
+
+def ngspice(deck):
+    """Run one deck in batch mode in its folder, and fail on any error that ngspice reports."""
+    log = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"ran {deck.name}: exit {result.returncode}, {cpu:.1f} s of CPU")
+    if result.returncode != 0:
+        raise BlockError(f"ngspice exited {result.returncode} on {deck}, see {log}")
+    for line in log.read_text(errors="replace").lower().splitlines():
+        if any(marker in line for marker in FAILURE_MARKERS):
+            raise BlockError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
+    return log
+
+
+def read_points(path, names):
+    """Labels and values of the points that a deck printed, each a 'point LABEL' line and one 'NAME = VALUE' line a name."""
+    if not path.is_file():
+        raise BlockError(f"{path}: no such file")
+    points = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == "point" and len(words) == 2:
+            points.append((words[1], {}))
+            continue
+        if len(words) != 3 or words[1] != "=" or not points or words[0] not in names or words[0] in points[-1][1]:
+            raise BlockError(f"{path}:{number}: unexpected line '{line.strip()}'")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise BlockError(f"{path}:{number}: '{words[2]}' is not a number") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{path}:{number}: {words[0]} is {value}")
+        points[-1][1][words[0]] = value
+    if not points:
+        raise BlockError(f"{path} holds no points")
+    for label, values in points:
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise BlockError(f"{path}: point {label} has no {', '.join(missing)}")
+    return points
+
+
+def columns(points, names):
+    return {name: np.array([values[name] for _, values in points]) for name in names}
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file under its header line."""
+    if not path.is_file():
+        raise BlockError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != [name.lower() for name in names]:
+        raise BlockError(f"{path}: the header is not '{' '.join(names)}'")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise BlockError(f"{path}:{number}: expected {len(names)} numbers, got '{' '.join(words)}'")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise BlockError(f"{path}:{number}: '{' '.join(words)}' is not numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BlockError(f"{path}:{number}: a value is not finite")
+        rows.append(row)
+    if not rows:
+        raise BlockError(f"{path} holds no rows")
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def fit_tia(path):
+    table = columns(read_points(path, TIA_NAMES), TIA_NAMES)
+    span = (table["current_a"] >= TIA_FIT_SPAN[0] - 1e-9) & (table["current_a"] <= TIA_FIT_SPAN[1] + 1e-9)
+    try:
+        coefficients, residual = fits.polynomial(table["current_a"][span], table["vtia_v"][span], 2)
+    except fits.FitError as error:
+        raise BlockError(f"{path}: {error}") from None
+    outside = np.max(np.abs(table["vtia_v"] - np.polyval(coefficients[::-1], table["current_a"])))
+    if residual > TIA_FIT_LIMIT:
+        raise BlockError(f"{path}: the quadratic misses a point by {residual * 1e6:.2f} uV")
+    if not coefficients[1] > 0:
+        raise BlockError(f"{path}: the TIA's output does not rise with the drawn current (c1 = {coefficients[1]:.4g} ohm)")
+    mid = np.argmin(np.abs(table["current_a"] - MIDSCALE_CURRENT))
+    if abs(table["current_a"][mid] - MIDSCALE_CURRENT) > 1e-9:
+        raise BlockError(f"{path}: no point at the midscale current")
+    return {"tia_c0_v": coefficients[0], "tia_c1_ohm": coefficients[1], "tia_c2_ohm_per_a": coefficients[2],
+            "tia_fit_uv": residual * 1e6, "tia_full_range_uv": outside * 1e6, "iout_mid_v": table["iout_v"][mid], "vtia_mid_v": table["vtia_v"][mid],
+            "vcm_v": table["vcm_v"][mid]}
+
+
+def read_bits(points_path, path):
+    """Bit currents above the all-off current, by way of the bit-current file that inl.py reads."""
+    points = read_points(points_path, ["current_ua"])
+    path.write_text("".join(f"{label} {values['current_ua']:.12g}\n" for label, values in points))
+    try:
+        currents = inl.read_currents(path)
+    except inl.BadInput as error:
+        raise BlockError(str(error)) from None
+    names = [f"{channel}{bit}" for channel in "ab" for bit in range(inl.BITS)]
+    bits = {name: (currents[name] - currents["off"]) * 1e-6 for name in names}
+    for channel in "ab":
+        total = sum(bits[f"{channel}{bit}"] for bit in range(inl.BITS))
+        if not total > 0:
+            raise BlockError(f"{path}: channel {channel} has a full-scale current of {total:.4g} A")
+    return currents["off"] * 1e-6, bits
+
+
+def fit_filter(dc_path, ac_path):
+    table = columns(read_points(dc_path, ["in_v", "out_v"]), ["in_v", "out_v"])
+    try:
+        (offset, gain), residual = fits.polynomial(table["in_v"], table["out_v"], 1)
+    except fits.FitError as error:
+        raise BlockError(f"{dc_path}: {error}") from None
+    if residual > FILTER_DC_LIMIT:
+        raise BlockError(f"{dc_path}: the DC line misses a point by {residual * 1e6:.1f} uV")
+
+    response = read_table(ac_path, ["frequency", "response_re", "response_im"])
+    band = response["frequency"] <= FILTER_FIT_STOP
+    try:
+        _, f0, q, error = fits.low_pass(response["frequency"][band],
+                                        response["response_re"][band] + 1j * response["response_im"][band])
+    except fits.FitError as failure:
+        raise BlockError(f"{ac_path}: {failure}") from None
+    if error > FILTER_AC_LIMIT:
+        raise BlockError(f"{ac_path}: the second-order fit misses the response by {error * 100:.2f} %")
+    return {"filter_gain": gain, "filter_offset_v": offset, "filter_dc_fit_uv": residual * 1e6, "filter_f0_hz": f0,
+            "filter_q": q, "filter_ac_fit_pct": error * 100}
+
+
+def block_runs(run):
+    """Run the TIA, the bit currents and the filter at this corner and seed, and fit the model to them."""
+    folder = run["folder"]
+    levels = write_levels(folder, LEVEL_FILES)
+    vdd = run["vdd"]
+
+    # Fit the TIA's transfer
+    print("block run 1: TIA transfer")
+    currents = " ".join(f"{current:.6g}" for current in TIA_CURRENTS)
+    ngspice(write_deck("tia_transfer.sp", folder, run, {"LEVELS": levels, "CURRENTS": currents}))
+    parameters = fit_tia(folder / "tia_transfer.txt")
+
+    # Take the bit currents at the TIA's own summing-node level
+    print(f"block run 2: bit currents with iout at {parameters['iout_mid_v']:.6f} V")
+    ngspice(write_deck("bit_currents.sp", folder, run, {"LEVELS": levels, "IOUT_LEVEL": f"{parameters['iout_mid_v']:.9g}"}))
+    off, bits = read_bits(folder / "bit_points.txt", folder / "bit_currents.txt")
+
+    # Fit the filter's DC line and its second-order response
+    print("block run 3: filter response")
+    dc_levels = " ".join(f"{0.46 * vdd + step:.6g}" for step in FILTER_STEPS)
+    ngspice(write_deck("filter_response.sp", folder, run,
+                       {"LEVELS": levels, "DC_LEVELS": dc_levels, "AC_LEVEL": f"{parameters['vtia_mid_v']:.9g}"}))
+    parameters.update(fit_filter(folder / "filter_dc.txt", folder / "filter_ac.txt"))
+
+    parameters["current_off_a"] = off
+    parameters.update({f"bit_{name}_a": value for name, value in bits.items()})
+    parameters["iu_ua"] = sum(bits.values()) / (2 * (2**inl.BITS - 1)) * 1e6
+    try:
+        parameters["filter_coefficients"] = fits.step_invariant(parameters["filter_f0_hz"], parameters["filter_q"], CLOCK)
+    except fits.FitError as error:
+        raise BlockError(str(error)) from None
+    return parameters
+
+
+def split(code):
+    """Channel codes with dither off: a takes the odd LSB."""
+    return (code + 1) // 2, code // 2
+
+
+def static_output(parameters, code):
+    """Settled model output at a code with dither off, from the same equations as the SystemVerilog model."""
+    a, b = split(code)
+    current = parameters["current_off_a"]
+    for bit in range(inl.BITS):
+        if a >> bit & 1:
+            current += parameters[f"bit_a{bit}_a"]
+        if b >> bit & 1:
+            current += parameters[f"bit_b{bit}_a"]
+    vtia = parameters["tia_c0_v"] + parameters["tia_c1_ohm"] * current + parameters["tia_c2_ohm_per_a"] * current**2
+    return parameters["filter_offset_v"] + parameters["filter_gain"] * vtia
+
+
+def write_parameters(parameters, folder, title):
+    """The SystemVerilog include that hands the fitted values to the model, and a plain list of them."""
+    b1, b2, a1, a2 = parameters["filter_coefficients"]
+    lines = [f"// {title}",
+             f"localparam real CURRENT_OFF = {parameters['current_off_a']:.12e};",
+             f"localparam real TIA_C0 = {parameters['tia_c0_v']:.12e};",
+             f"localparam real TIA_C1 = {parameters['tia_c1_ohm']:.12e};",
+             f"localparam real TIA_C2 = {parameters['tia_c2_ohm_per_a']:.12e};",
+             f"localparam real FILTER_GAIN = {parameters['filter_gain']:.12e};",
+             f"localparam real FILTER_OFFSET = {parameters['filter_offset_v']:.12e};",
+             f"localparam real FILTER_B1 = {b1:.15e};",
+             f"localparam real FILTER_B2 = {b2:.15e};",
+             f"localparam real FILTER_A1 = {a1:.15e};",
+             f"localparam real FILTER_A2 = {a2:.15e};"]
+    for channel in "ab":
+        values = ", ".join(f"{parameters[f'bit_{channel}{bit}_a']:.12e}" for bit in range(inl.BITS))
+        lines.append(f"real bit_current_{channel} [8] = '{{{values}}};")
+    (folder / "pendith_model_params.svh").write_text("\n".join(lines) + "\n")
+
+    with open(folder / "model_parameters.txt", "w") as stream:
+        stream.write(f"# {title}\n")
+        for name, value in parameters.items():
+            if name == "filter_coefficients":
+                for label, number in zip(("b1", "b2", "a1", "a2"), value):
+                    stream.write(f"filter_{label} {number:.15e}\n")
+            else:
+                stream.write(f"{name} {value:.12e}\n")
