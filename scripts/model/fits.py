@@ -97,9 +97,9 @@ def step_invariant(f0, q, clock):
     omega = 2 * math.pi * f0
     period = 1 / clock
 
-    # Discretise the state form x' = A x + B u, y = x1
-    state = np.array([[0.0, 1.0], [-omega**2, -omega / q]])
-    drive = np.array([0.0, omega**2])
+    # Discretise x' = A x + B u, y = x1, with x2 = x1' / w0, which keeps A near w0 in size
+    state = omega * np.array([[0.0, 1.0], [-1.0, -1.0 / q]])
+    drive = np.array([0.0, omega])
     transition = _expm(state * period)
     hold = np.linalg.solve(state, (transition - np.eye(2)) @ drive)
 
