@@ -28,7 +28,6 @@ TIA_CURRENTS = [0, 32e-6, 48e-6, 64e-6, 96e-6, 128e-6, 160e-6, 192e-6, 208e-6, 2
 # over 0 to 255 uA missed the points by 60 uV (0.1 LSB) at tt.
 TIA_FIT_SPAN = (48e-6, 208e-6)
 MIDSCALE_CURRENT = 128e-6
-FULL_SCALE = 0.30
 FILTER_STEPS = [0.0, 0.15, 0.30]
 
 # Fit the filter up to the tone's fifth harmonic and a little over. Above that the

@@ -17,8 +17,8 @@ RESIDUAL_CLOCKS = 320
 def measure(run):
     folder = run["folder"]
     parameters = blocks.block_runs(run)
-    title = f"Pendith model parameters at {run['corner']}, seed {run['seed'] or 'none'}"
-    blocks.write_parameters(parameters, folder, title)
+    where = f"{run['corner']}, seed {run['seed'] or 'none'}"
+    blocks.write_parameters(parameters, folder, f"Pendith model parameters at {where}")
     image = records.compile_model(folder)
 
     # Run the tone with and without the triangle dither
@@ -39,8 +39,12 @@ def measure(run):
         figures[f"fundamental_{name}_lsb"] = thd["fundamental"] / lsb
         frequency, level = records.relative_spectrum(out, records.TONE_PERIODS)
         records.write_spectrum(folder / f"spectrum_{name}.txt", frequency, level,
-                               f"{title}, model output over {records.TONE_PERIODS} tone periods,"
+                               f"Pendith model output at {where}, {records.TONE_PERIODS} tone periods,"
                                f" triangle dither {'on' if dither else 'off'}")
+
+        # Drop the long record once its spectrum is written, because 60 runs of it would fill 150 MB
+        for path in (folder / f"tone_{name}_record.txt", folder / f"tone_{name}_codes.txt"):
+            path.unlink()
     figures["thd_gain_db"] = figures["thd_plain_db"] - figures["thd_dither_db"]
 
     # Hold midscale with the dither running, and take the last dither period
