@@ -6,11 +6,15 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout layout-picture test tone mid dither signoff pending clean
+.PHONY: all flow logic layout layout-picture test tone mid dither signoff pending clean
 
 all: logic
 
-# Synthesise the logic and write its netlists
+# Place and route the logic with the stock flow, in build/flow
+flow:
+	bash scripts/flow/run.sh
+
+# Run the flow and write the routed logic's netlists
 logic:
 	bash scripts/logic/build.sh
 

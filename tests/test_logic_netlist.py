@@ -15,7 +15,6 @@ GATES = CASES / "logic_gates.json"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-
 def kit_spice():
     """The kit's cell netlists, which a pin-order test must read, so their absence fails."""
     assert KIT_SPICE.is_file(), f"the sg13g2 cell netlists are missing at {KIT_SPICE}"
@@ -202,28 +201,154 @@ def test_garbled_wire_load_fails(tmp_path):
     assert not (tmp_path / "out.sp").exists()
 
 
-def test_clock_splits_into_balanced_leaves(tmp_path):
-    output = tmp_path / "gates.sp"
-    result = run(FANOUT, kit_spice(), output, top="fanout", extra=["--clock", "clk", "--clock-fanout", "2"])
+ROUTED = CASES / "logic_routed.json"
+ROUTED_SPEF = CASES / "logic_routed.spef"
+ROUTED_DEF = CASES / "logic_routed.def"
+
+
+def run_routed(tmp_path, netlist=ROUTED, spef=ROUTED_SPEF, layout=ROUTED_DEF, extra=()):
+    options = ["--spef", str(spef), "--def", str(layout), "--clock", "clk", "--registered", "q"]
+    return run(netlist, kit_spice(), tmp_path / "routed.sp", top="routed", ports="clk,rst_n,d,q",
+               extra=options + list(extra))
+
+
+def test_routed_netlist_follows_the_kit_pin_order(tmp_path):
+    result = run_routed(tmp_path)
     assert result.returncode == 0, result.stderr
-    text = output.read_text()
-    assert ".subckt fanout clk_leaf0 clk_leaf1 d q0 q1 q2 vdd vss" in text.splitlines()
-    found = instances(text)
-    leaves = [found[name][kit_pins("sg13g2_dfrbpq_1").index("CLK") + 1] for name in ("xu_flop0", "xu_flop1", "xu_flop2")]
-    assert leaves == ["clk_leaf0", "clk_leaf0", "clk_leaf1"]
+    text = (tmp_path / "routed.sp").read_text()
+    assert ".subckt routed clk rst_n d q vdd vss" in text.splitlines()
+    expected = {
+        "xclkbuf_0_clk": ("sg13g2_buf_4", {"A": "clk", "X": "clknet_0_clk", "VDD": "vdd", "VSS": "vss"}),
+        "xq_0___DFF_PN1": ("sg13g2_dfrbp_1", {"CLK": "clknet_0_clk", "D": "d", "RESET_B": "rst_n", "Q": "spare",
+                                             "Q_N": "q", "VDD": "vdd", "VSS": "vss"}),
+        "xclkload0": ("sg13g2_inv_1", {"A": "clknet_0_clk", "Y": "open_clkload0_Y", "VDD": "vdd", "VSS": "vss"}),
+    }
+    assert wiring_errors(text, expected) == []
+
+
+def test_routed_loads_come_from_the_extraction(tmp_path):
+    # The SPEF gives picofarads. The spare Q reaches one pin and no port, so
+    # it has no wire and no load, and the open output is no net of the design.
+    result = run_routed(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "routed.sp").read_text()
     loads = wire_loads(text)
-    assert loads["clk_leaf0"] == pytest.approx(3.0)
-    assert loads["clk_leaf1"] == pytest.approx(2.0)
-    assert "clk" not in loads
+    assert loads == pytest.approx({"clk": 2.1, "clknet_0_clk": 10.5, "rst_n": 0.8, "d": 1.25, "q": 3.2})
+    assert "Wire loads of the routed layout's extraction" in text
+    assert "Estimated" not in text
+    assert "extracted wire loads" in result.stdout
 
 
-@pytest.mark.parametrize("extra, message", [
-    (["--clock", "d", "--clock-fanout", "0"], "clock fan-out 0 is below 1"),
-    (["--clock", "q"], "clock q is not a one-bit input port"),
-    (["--clock", "absent"], "clock absent is not a one-bit input port"),
-], ids=["zero fan-out", "output port", "absent port"])
-def test_bad_clock_fails(tmp_path, extra, message):
-    result = run(FANOUT, kit_spice(), tmp_path / "out.sp", top="fanout", extra=extra)
+def test_left_out_cells_are_listed(tmp_path):
+    result = run_routed(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "routed.sp").read_text().splitlines()
+    assert lines[0] == "* routed routed netlist on sg13g2_stdcell"
+    assert lines[1] == "* Left out of the layout's cells: 1 sg13g2_fill_1, 1 sg13g2_fill_2, which have no devices in the kit netlist"
+    assert not any("FILLER" in line or "fill_" in line for line in lines[2:])
+
+
+def edited_text(tmp_path, source, old, new, name):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*D_NET *4 0.00125", "*D_NET *4 one", "capacitance 'one' is not a number"),
+    ("*D_NET *4 0.00125", "*D_NET *4 -0.00125", "is negative or not finite"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 KF", "unknown capacitance unit"),
+    ("*C_UNIT 1 PF\n", "", "has no *C_UNIT line"),
+    ("*I *7:D I", "*I *9:D I", "instance *9 is not in the netlist"),
+    ("*I *7:D I", "*I *7:E I", "pin q[0]$_DFF_PN1_.E is not a connected pin"),
+    ("*P d I\n*I *7:D I *D sg13g2_dfrbp_1", "*I *7:D I\n*I *7:RESET_B I", "joins netlist bits"),
+    ("*6 clkbuf_0_clk", "*6", "unreadable line"),
+    ("*D_NET *4 0.00125\n*CONN\n*P d I\n*I *7:D I *D sg13g2_dfrbp_1\n*CAP\n1 *7:D 0.00125\n*END\n", "",
+     "net d has no capacitance in the extraction"),
+], ids=["garbled cap", "negative cap", "unknown unit", "no unit", "unknown instance", "unknown pin",
+        "two bits", "garbled name map", "missing net"])
+def test_broken_extraction_fails(tmp_path, old, new, message):
+    spef = edited_text(tmp_path, ROUTED_SPEF, old, new, "broken.spef")
+    result = run_routed(tmp_path, spef=spef)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "routed.sp").exists()
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("sg13g2_fill_1 +", "sg13g2_inv_1 +")], "FILLER_0_2 of type sg13g2_inv_1 is not in the netlist but has 2 devices"),
+    ([("sg13g2_fill_1 +", "sg13g2_fill_9 +")], "FILLER_0_2 of type sg13g2_fill_9 has no .subckt"),
+    ([("    - clkload0 sg13g2_inv_1 + SOURCE TIMING + PLACED ( 4320 0 ) N ;\n", "")], "lists 4 components, not 5"),
+    ([("    - clkload0 sg13g2_inv_1 + SOURCE TIMING + PLACED ( 4320 0 ) N ;\n", ""), ("COMPONENTS 5 ;", "COMPONENTS 4 ;")], "cell clkload0 of the netlist is not in the layout"),
+    ([("END COMPONENTS", "END")], "has no COMPONENTS section"),
+    ([("- FILLER_0_0 sg13g2_fill_2", "FILLER_0_0 sg13g2_fill_2")], "unreadable component"),
+], ids=["left-out cell with devices", "unknown master", "wrong count", "missing netlist cell", "no section", "garbled entry"])
+def test_broken_layout_fails(tmp_path, edits, message):
+    text = ROUTED_DEF.read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    layout = tmp_path / "broken.def"
+    layout.write_text(text)
+    result = run_routed(tmp_path, layout=layout)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["spef", "def"])
+def test_missing_layout_file_fails(tmp_path, missing):
+    spef = tmp_path / "absent.spef" if missing == "spef" else ROUTED_SPEF
+    layout = tmp_path / "absent.def" if missing == "def" else ROUTED_DEF
+    result = run_routed(tmp_path, spef=spef, layout=layout)
+    assert result.returncode != 0
+    assert "absent" in result.stderr
+
+
+def test_unconnected_input_of_a_routed_cell_fails(tmp_path):
+    design = json.loads(ROUTED.read_text())
+    design["modules"]["routed"]["cells"]["clkload0"]["connections"] = {}
+    design["modules"]["routed"]["cells"]["clkload0"]["port_directions"] = {}
+    netlist = tmp_path / "edited.json"
+    netlist.write_text(json.dumps(design))
+    result = run(netlist, kit_spice(), tmp_path / "out.sp", top="routed")
+    assert result.returncode != 0
+    assert "clkload0.A is not connected" in result.stderr
+
+
+def test_clock_through_a_buffer_passes(tmp_path):
+    output = tmp_path / "gates.sp"
+    result = run(ROUTED, kit_spice(), output, top="routed", extra=["--clock", "clk"])
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("netlist, top, extra, message", [
+    (FANOUT, "fanout", ["--clock", "clk"], "clock clk reaches 3 pins"),
+    (GATES, "gates", ["--clock", "q"], "clock q is not a one-bit input port"),
+    (GATES, "gates", ["--clock", "absent"], "clock absent is not a one-bit input port"),
+    (GATES, "gates", ["--clock", "a"], "clock a enters u_inv.A of sg13g2_inv_1, which is not a buffer input"),
+], ids=["flip-flops on the pin", "output port", "absent port", "inverter on the pin"])
+def test_bad_clock_fails(tmp_path, netlist, top, extra, message):
+    result = run(netlist, kit_spice(), tmp_path / "out.sp", top=top, extra=extra)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_registered_outputs_pass(tmp_path):
+    result = run(GATES, kit_spice(), tmp_path / "out.sp", extra=["--registered", "q"])
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("ports, edit, message", [
+    ("q", lambda module: module["cells"]["u_flop"].update(type="sg13g2_buf_1", connections={"A": [8], "X": [6]},
+                                                          port_directions={"A": "input", "X": "output"}),
+     "output q[0] is driven by u_flop of sg13g2_buf_1, not by a flip-flop"),
+    ("q", lambda module: module["cells"]["u_flop"]["connections"].update(Q=[9]), "output q[0] has 0 drivers"),
+    ("a", lambda module: None, "a is not an output port"),
+], ids=["buffer", "undriven", "input port"])
+def test_unregistered_output_fails(tmp_path, ports, edit, message):
+    result = run(edited_netlist(tmp_path, edit), kit_spice(), tmp_path / "out.sp", extra=["--registered", ports])
     assert result.returncode != 0
     assert message in result.stderr
 

@@ -5,6 +5,8 @@ set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 out="$root/build/logic"
+flow="$root/build/flow"
+final="$flow/results/ihp-sg13g2/pendith_logic/base"
 cells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"
 
 fail() {
@@ -16,18 +18,28 @@ trap 'fail "command at line $LINENO returned $?"' ERR
 mkdir -p "$out"
 cd "$root"
 
-# Synthesise onto sg13g2_stdcell
-echo "logic build: synthesis"
-yosys -q -c scripts/logic/synth.tcl -l "$out/synth.log" > /dev/null || fail "yosys, see $out/synth.log"
+# Synthesise, place and route with the stock flow
+echo "logic build: flow, log in build/flow/flow.log"
+bash scripts/flow/run.sh "$flow" || fail "the flow, see $flow/flow.log"
+cp "$final/6_final.v" "$out/pendith_logic.v"
 
-# Convert the gate netlist to SPICE
-# The clock enters as leaves of at most 8 flip-flops, the Liberty's fan-out
-# limit, so that circuits/pendith.sp can drive them from a tree of kit buffers.
+# Read the routed netlist with the cells' port directions
+echo "logic build: routed netlist"
+yosys -q -l "$out/read.log" -p "read_liberty -lib $cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+    read_verilog $out/pendith_logic.v; hierarchy -check -top pendith_logic; check -assert; \
+    write_json $out/pendith_logic.json" > /dev/null || fail "yosys, see $out/read.log"
+
+# Convert the routed netlist to SPICE
+# The flow's own clock tree stays in the netlist. Its root buffer must take
+# the clock pin, because with the bench source driving the flip-flops
+# directly ngspice stopped at a falling clock edge.
 echo "logic build: SPICE netlist"
 python3 scripts/logic/netlist_to_spice.py "$out/pendith_logic.json" \
     "$cells/spice/sg13g2_stdcell.spice" "$out/pendith_logic.sp" \
-    --top pendith_logic --ports clk,rst_n,dither_en,code,a,b,ovr --clock clk --clock-fanout 8
+    --top pendith_logic --ports clk,rst_n,dither_en,code,a,b,ovr \
+    --spef "$final/6_final.spef" --def "$final/6_final.def" --clock clk --registered a,b,ovr
 echo "logic build: $(grep -c '^x' "$out/pendith_logic.sp") cells, $(grep -c ' sg13g2_df' "$out/pendith_logic.sp") flip-flops"
+grep '^\* Left out' "$out/pendith_logic.sp" || true
 
 # Copy the cell models for Icarus
 # Icarus 13 rejects the specify blocks, and the flip-flops read their inputs

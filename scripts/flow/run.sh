@@ -1,0 +1,76 @@
+#!/usr/bin/env bash
+# Pendith logic flow
+
+set -euo pipefail
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
+work="$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)"
+threads="${FLOW_THREADS:-2}"
+
+fail() {
+    echo "flow: FAILED: $*" >&2
+    exit 1
+}
+
+# Check the tools
+[ -f "${FLOW_HOME:-}/Makefile" ] || fail "no ORFS Makefile in FLOW_HOME (${FLOW_HOME:-unset})"
+for tool in openroad yosys make; do
+    command -v "$tool" >/dev/null || fail "$tool is missing"
+done
+
+# Start from an empty work folder
+rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work/flow.log"
+results="$work/results/ihp-sg13g2/pendith_logic/base"
+logs="$work/logs/ihp-sg13g2/pendith_logic/base"
+reports="$work/reports/ihp-sg13g2/pendith_logic/base"
+
+orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" --no-print-directory
+    DESIGN_CONFIG="$root/scripts/flow/config.mk" WORK_HOME="$work" FLOW_HOME="$FLOW_HOME"
+    NUM_CORES="$threads" OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)")
+
+# Run each stage of the stock flow
+# The last target is the final report, which extracts the routed design and
+# writes the final netlist, with no GDS.
+for stage in synth floorplan place cts route final; do
+    echo "flow: $stage"
+    target="$stage"
+    [ "$stage" = final ] && target="$logs/6_report.log"
+    "${orfs[@]}" "$target" >> "$work/flow.log" 2>&1 || fail "stage $stage, see $work/flow.log"
+done
+[ -s "$results/6_final.v" ] || fail "no final netlist in $results"
+
+# Read the worst slacks over both corners
+slack="$reports/pendith_slack.txt"
+[ -s "$slack" ] || fail "no slack report $slack"
+echo "flow: slack by corner"
+cat "$slack"
+read -r setup hold < <(awk '
+    $2 == "setup" && $4 == "hold" && NF == 5 && $3 ~ /^-?[0-9.]+$/ && $5 ~ /^-?[0-9.]+$/ {
+        corners++
+        if (corners == 1 || $3 < setup) setup = $3
+        if (corners == 1 || $5 < hold) hold = $5
+        next
+    }
+    { bad = 1 }
+    END { if (bad || corners != 2) exit 1; print setup, hold }' "$slack") || fail "unreadable slack report $slack"
+
+# Count the violations of detailed routing and the antenna check
+# The router's count must match its report, so a report in another format
+# can't pass as clean.
+metrics="$logs/5_2_route.json"
+drc="$reports/5_route_drc.rpt"
+[ -s "$metrics" ] || fail "no routing metrics $metrics"
+[ -f "$drc" ] || fail "no routing violation report $drc"
+read -r drc_errors antenna_nets < <(python3 - "$metrics" <<'PY'
+import json, sys
+metrics = json.load(open(sys.argv[1]))
+print(int(metrics["detailedroute__route__drc_errors"]), int(metrics["detailedroute__antenna__violating__nets"]))
+PY
+) || fail "unreadable routing metrics $metrics"
+listed=$(grep -c "violation type" "$drc" || true)
+[ "$listed" -eq "$drc_errors" ] || fail "$drc lists $listed violations, the router counted $drc_errors"
+echo "flow: $drc_errors detailed routing violations, $antenna_nets nets with antenna violations"
+
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
+echo "route_violations = $((drc_errors + antenna_nets))"
