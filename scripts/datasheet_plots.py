@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Datasheet curves from one sign-off run."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import inl
+
+CORNERS = ["tt", "slow", "fast"]
+SAMPLE = re.compile(r"^(?P<corner>\w+)_sample_(?P<seed>\d+)$")
+STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
+
+
+def samples(bench_folder, corner):
+    """Run folders of one corner's seeds, in seed order."""
+    found = []
+    for folder in Path(bench_folder).iterdir():
+        match = SAMPLE.match(folder.name)
+        if match and match["corner"] == corner:
+            found.append((int(match["seed"]), folder))
+    if not found:
+        raise SystemExit(f"datasheet_plots: no {corner} samples in {bench_folder}")
+    return sorted(found)
+
+
+def read_table(path):
+    """Two or more numeric columns under one header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet_plots: {path} is missing")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2:
+        raise SystemExit(f"datasheet_plots: {path} holds no curve")
+    return data
+
+
+def channel_curve(weights):
+    """INL of every code in LSB, against the line through codes 0 and 255."""
+    codes = np.arange(256)
+    current = np.array([sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in codes])
+    lsb = current[-1] / 255
+    return codes, current / lsb - codes
+
+
+# Draw the INL of both channels over the seeds
+def plot_inl(spec, out, corner):
+    figure, axes = plt.subplots(1, 2, sharey=True)
+    worst = 0.0
+    for seed, folder in samples(spec / "array_dc", corner):
+        currents = inl.read_currents(folder)
+        for axis, channel in zip(axes, "ab"):
+            weights = [currents[f"{channel}{bit}"] - currents["off"] for bit in range(inl.BITS)]
+            codes, error = channel_curve(weights)
+            worst = max(worst, np.abs(error).max())
+            axis.plot(codes, error, linewidth=0.6)
+    for axis, channel in zip(axes, "AB"):
+        axis.set_title(f"channel {channel}")
+        axis.set_xlabel("channel code")
+        axis.set_xlim(0, 255)
+    axes[0].set_ylabel("INL (LSB)")
+    figure.suptitle(f"Static INL through pendith_dac, extracted array, {corner}, 20 seeds (worst {worst:.3f} LSB)")
+    figure.tight_layout()
+    figure.savefig(out / "inl.png")
+    print(f"datasheet_plots: wrote {out / 'inl.png'}")
+
+
+# Draw the filter response at the three corners
+def plot_filter(spec, out):
+    figure, axis = plt.subplots()
+    for corner in CORNERS:
+        data = read_table(spec / "filter_ac" / corner / "filter_response.txt")
+        axis.semilogx(data[:, 0], data[:, 1], label=corner)
+    axis.set_xlim(1e3, 1e7)
+    axis.set_ylim(-60, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("filter output / TIA output (dB)")
+    axis.set_title("Filter response with its rated load, schematic")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(out / "filter_response.png")
+    print(f"datasheet_plots: wrote {out / 'filter_response.png'}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/pendith", help="output folder of signoff run")
+    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--corner", default="tt", help="corner of the INL and spectrum plots")
+    args = parser.parse_args(argv)
+
+    spec = Path(args.run) / "spec"
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    plt.rcParams.update(STYLE)
+    try:
+        plot_inl(spec, out, args.corner)
+    except inl.BadInput as error:
+        raise SystemExit(f"datasheet_plots: {error}")
+    plot_filter(spec, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
