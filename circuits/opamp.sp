@@ -1,6 +1,6 @@
 * Pendith two-stage Miller op-amp
 
-.subckt pendith_opamp inp inn out vbamp vdd vss cc=2p rz=2k
+.subckt pendith_opamp inp inn out vbamp vdd vss cc=2p rz=2k outfingers=40 sinkfingers=10
 
 * Size the Miller cap as a square cmim plate and the nulling resistor as a 1 um rppd strip
 * (260 ohm/sq and about 35 ohm at each head), so each instance sets cc and rz in ohms and farads.
@@ -20,11 +20,11 @@ XM5 tail vbamp vss vss sg13_lv_nmos w=8u l=1u ng=4
 XM3 n1 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 XM4 n2 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 
-* output stage
-* W/L 20 times the load's, so 300 uA is sourced within 0.25 V of Vsd at 1.08 V.
-* The 50 uA sink holds n2 above n1, which costs about 1.5 mV of systematic offset.
-XM6 out n2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
-XM7 out vbamp vss vss sg13_lv_nmos w=20u l=1u ng=10
+* output stage, in fingers of 5 um (source) and 2 um (sink, 5 uA each)
+* At the default 40 fingers the source's W/L is 20 times the load's, so 300 uA is sourced within 0.25 V of Vsd at 1.08 V.
+* The default 50 uA sink holds n2 above n1, which costs about 1.5 mV of systematic offset.
+XM6 out n2 vdd vdd sg13_lv_pmos w={5u*outfingers} l=0.5u ng={outfingers}
+XM7 out vbamp vss vss sg13_lv_nmos w={2u*sinkfingers} l=1u ng={sinkfingers}
 
 * compensation
 XRZ n2 nz vss rppd w=1u l={rzlength} b=0
