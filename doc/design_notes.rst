@@ -294,3 +294,15 @@ Logic testbench read known outputs as unknown
 ---------------------------------------------
 
 In Icarus 13, ``if ($isunknown(...))`` took its true branch for known values, although the same call printed 0, so every sample of a, b and ovr counted as unknown. The testbench now compares the reduction XOR of the three outputs with ``1'bx``. A failed check also printed a line starting with ERROR, which makes signoff void a command bench's run, so a broken design gave a void run in place of a failing figure. The testbench prints MISMATCH instead. With both fixes, logic_tb reads 0 failures and 0 unknown outputs in 42,507 checks of each view (RTL and gate level), and the planted odd-LSB fault gives 17,236 failures.
+
+Dithered THD held up by the TIA's bend
+--------------------------------------
+
+The first model runs (``signoff sim signoff/pendith.toml model``, 20 seeds a corner, extracted array) met thd at every corner, with a worst dithered THD of -66.4, -68.6 and -63.3 dBc at tt, slow and fast, but the seed worst without dither gained only 4.6 dB at tt and 2.4 dB at fast (7.6 dB at slow), against the specification's 6 dB. The TIA transfer that the model fits bent with the drawn current by 17.6 V/A² at tt, which alone gives a second harmonic near -66 dBc that no dither can remove. Rf is linear to 0.01 %, and the bend is in the summing node. The op-amp's output stage sourced 50 uA at code 0 and 305 uA at code 510, so its gate voltage, and with it the first stage's systematic offset, moved by a large and curved step over the code range. A scratch copy of the same model with the bend set to zero read -78.5 dBc on the worst seed at tt.
+
+The TIA's op-amp now has a 300 uA sink and a source of twice the default size (instance parameters ``sinkfingers`` and ``outfingers`` of ``pendith_opamp``; the filter and the follower keep the defaults). The output stage's current then stays within a factor of two over the code range. In a TIA transfer run at tt the bend fell to 3.3 V/A² with the sink alone and 2.9 V/A² with both, a second harmonic near -81 dBc. The model then read a worst dithered THD of -78.0, and the worst seed without dither gained 14.2, 15.3 and 12.4 dB at tt, slow and fast. The TIA loop gained margin (68.4, 73.3 and 65.0 degrees at tt, slow and fast, from 66.6, 71.2 and 62.8), and the supply rises by 250 uA.
+
+Model fits
+----------
+
+A quadratic missed the TIA transfer by 60 uV (0.1 LSB) over 0 to 255 uA, with most of the bend near zero current. The block run now takes 11 points and fits those from 48 to 208 uA, which covers codes 127 to 383 with room for the spread of the unit current, to within 8.4 uV. The filter's buffer adds 8 degrees of phase at 1 MHz, so a biquad fitted to 1 MHz missed by 11 %, and the fit now runs from 1 kHz to 300 kHz (2 to 2.7 % over the corners). ngspice's ``echo $&vector`` prints six digits, which is too coarse for bit currents, so the block runs ``print`` with numdgt = 12. A first model record started its filter from 0 V, because ``always @*`` did not run at time zero; the model uses ``always_comb``, asserts reset at time zero and starts the filter at its first known level. With w0² in the filter's state matrix the discrete DC gain was off by 2e-10, so the state is scaled by w0. A run at tt seed 9 was first stopped by the bench's own log check on a failed gmin stepping, after which source stepping converged; the check now looks only for errors, aborts, interrupts, too small time steps and iteration limits.
