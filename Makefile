@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-picture test tone mid dither signoff thd-gain pending clean
+.PHONY: all flow logic layout layout-picture test tone mid dither signoff thd-gain plots pending clean
 
 all: logic
 
@@ -61,6 +61,10 @@ signoff: logic layout
 # Judge the dither gain on the seed worst without dither, from the last sign-off run
 thd-gain:
 	python3 scripts/thd_gain.py build/signoff/pendith/spec/values.csv
+
+# Redraw the datasheet's curves in doc/plots from the last sign-off run (needs matplotlib)
+plots:
+	python3 scripts/datasheet_plots.py build/signoff/pendith --out doc/plots
 
 pending:
 	@cat signoff/pending

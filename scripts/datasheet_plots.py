@@ -14,10 +14,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import inl
+import thd_gain
 
 CORNERS = ["tt", "slow", "fast"]
 SAMPLE = re.compile(r"^(?P<corner>\w+)_sample_(?P<seed>\d+)$")
-STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
+STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 80, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
 
 
 def samples(bench_folder, corner):
@@ -33,22 +34,18 @@ def samples(bench_folder, corner):
 
 
 def read_table(path):
-    """Two or more numeric columns under one header line."""
+    """Two or more numeric columns under one header line, after any comment lines."""
     path = Path(path)
     if not path.is_file():
         raise SystemExit(f"datasheet_plots: {path} is missing")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except (IndexError, ValueError) as error:
+        raise SystemExit(f"datasheet_plots: {path}: {error}")
     if data.shape[0] < 2 or data.shape[1] < 2:
         raise SystemExit(f"datasheet_plots: {path} holds no curve")
     return data
-
-
-def channel_curve(weights):
-    """INL of every code in LSB, against the line through codes 0 and 255."""
-    codes = np.arange(256)
-    current = np.array([sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in codes])
-    lsb = current[-1] / 255
-    return codes, current / lsb - codes
 
 
 # Draw the INL of both channels over the seeds
@@ -59,9 +56,9 @@ def plot_inl(spec, out, corner):
         currents = inl.read_currents(folder)
         for axis, channel in zip(axes, "ab"):
             weights = [currents[f"{channel}{bit}"] - currents["off"] for bit in range(inl.BITS)]
-            codes, error = channel_curve(weights)
-            worst = max(worst, np.abs(error).max())
-            axis.plot(codes, error, linewidth=0.6)
+            error = inl.inl_curve(weights)
+            worst = max(worst, max(abs(value) for value in error))
+            axis.plot(range(len(error)), error, linewidth=0.6)
     for axis, channel in zip(axes, "AB"):
         axis.set_title(f"channel {channel}")
         axis.set_xlabel("channel code")
@@ -71,6 +68,30 @@ def plot_inl(spec, out, corner):
     figure.tight_layout()
     figure.savefig(out / "inl.png")
     print(f"datasheet_plots: wrote {out / 'inl.png'}")
+
+
+# Draw the model's spectrum with and without dither on the seed worst without it
+def plot_spectrum(spec, out, corner):
+    table = thd_gain.read_rows(spec / "values.csv", [thd_gain.PLAIN_ROW])
+    plain = table[thd_gain.PLAIN_ROW].get(corner)
+    if not plain:
+        raise SystemExit(f"datasheet_plots: no {thd_gain.PLAIN_ROW} at {corner} in {spec / 'values.csv'}")
+    seed = max(plain, key=plain.get)
+    folder = spec / "model" / f"{corner}_sample_{seed}"
+
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    for axis, name, label in zip(axes, ["plain", "dither"], ["dither off", "dither on"]):
+        data = read_table(folder / f"spectrum_{name}.txt")
+        axis.plot(data[:, 0] / 1e3, data[:, 1], linewidth=0.6)
+        axis.set_ylim(-140, 5)
+        axis.set_ylabel("level (dBc)")
+        axis.set_title(label, fontsize=9)
+    axes[1].set_xlim(0, 1000)
+    axes[1].set_xlabel("frequency (kHz)")
+    figure.suptitle(f"Model output, 64 periods of 50 kHz, {corner}, seed {seed} (worst without dither)")
+    figure.tight_layout()
+    figure.savefig(out / "model_spectrum.png")
+    print(f"datasheet_plots: wrote {out / 'model_spectrum.png'}")
 
 
 # Draw the filter response at the three corners
@@ -106,6 +127,10 @@ def main(argv=None):
     except inl.BadInput as error:
         raise SystemExit(f"datasheet_plots: {error}")
     plot_filter(spec, out)
+    try:
+        plot_spectrum(spec, out, args.corner)
+    except thd_gain.BadTable as error:
+        raise SystemExit(f"datasheet_plots: {error}")
     return 0
 
 

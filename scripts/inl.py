@@ -45,18 +45,23 @@ def read_currents(path):
     return currents
 
 
-def channel_inl(weights):
-    """Largest |INL| in LSB over every code, with the line through codes 0 and full scale."""
+def inl_curve(weights):
+    """INL in LSB of every code, against the line through codes 0 and full scale."""
     full_scale = 2**BITS - 1
     lsb = sum(weights) / full_scale
     if not lsb > 0:
         raise BadInput(f"full-scale current {sum(weights):g} is not positive")
 
-    worst = 0.0
+    curve = []
     for code in range(full_scale + 1):
         current = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
-        worst = max(worst, abs(current / lsb - code))
-    return worst
+        curve.append(current / lsb - code)
+    return curve
+
+
+def channel_inl(weights):
+    """Largest |INL| in LSB over every code."""
+    return max(abs(error) for error in inl_curve(weights))
 
 
 def main(argv):

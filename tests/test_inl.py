@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "inl.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
+sys.path.insert(0, str(ROOT / "scripts"))
+import inl
+
 
 def run(argument):
     print(f"running inl.py on {argument}")
@@ -74,3 +77,14 @@ def test_bad_input_fails(case):
 
 def test_empty_run_folder_fails(tmp_path):
     assert run(tmp_path).returncode != 0
+
+
+# Give the curve's sign and its ends
+def test_curve_of_heavy_msb():
+    weights = [2**bit for bit in range(8)]
+    weights[7] += 1.0
+    curve = inl.inl_curve(weights)
+    assert curve[0] == 0 and abs(curve[255]) < 1e-12
+    lsb = 256 / 255
+    assert abs(curve[128] - (129 / lsb - 128)) < 1e-12
+    assert curve[128] > 0 > curve[127]
