@@ -306,3 +306,15 @@ Model fits
 ----------
 
 A quadratic missed the TIA transfer by 60 uV (0.1 LSB) over 0 to 255 uA, with most of the bend near zero current. The block run now takes 11 points and fits those from 48 to 208 uA, which covers codes 127 to 383 with room for the spread of the unit current, to within 8.4 uV. The filter's buffer adds 8 degrees of phase at 1 MHz, so a biquad fitted to 1 MHz missed by 11 %, and the fit now runs from 1 kHz to 300 kHz (2 to 2.7 % over the corners). ngspice's ``echo $&vector`` prints six digits, which is too coarse for bit currents, so the block runs ``print`` with numdgt = 12. A first model record started its filter from 0 V, because ``always @*`` did not run at time zero; the model uses ``always_comb``, asserts reset at time zero and starts the filter at its first known level. With w0² in the filter's state matrix the discrete DC gain was off by 2e-10, so the state is scaled by w0. A run at tt seed 9 was first stopped by the bench's own log check on a failed gmin stepping, after which source stepping converged; the check now looks only for errors, aborts, interrupts, too small time steps and iteration limits.
+
+Routed logic
+------------
+
+The logic now goes through the kit's stock OpenROAD flow (``scripts/flow/run.sh``, slow and fast Liberty corners, a 5 % derate), and its final netlist, with the flow's own clock tree, is the logic of every transistor and d_cosim bench. Three things failed on the way. The flow's default mapping drove a7 and b7, whose flip-flops reset to 1, through an inverter after a reset flip-flop, so those two bits would switch one gate later than the others. A mapping file of the project's own puts them on reset flip-flops that store the inverse and drive the port from Q_N, but its first version used escaped module names, which the flow does not read, and synthesis stopped with "cannot be legalized". The unused Q of those flip-flops has no wire, so the routed extraction gives it no capacitance, and the netlist converter first failed on it; one-pin nets that are not ports now get no load, and any other net missing from the extraction still fails. The clock-tree tool adds dummy loads with unconnected outputs, and each now gets an open net of its own, with its direction checked against the cell's definition.
+
+The routed logic has 243 cells against 128 before (26 input buffers, 9 clock buffers, 7 dummy clock loads and 2 hold delay cells), and it meets setup with 42.3 ns and hold with 0.13 ns to spare at the slow and fast corners with no routing or antenna violation (``signoff sim signoff/pendith.toml logic_flow``). With its own clock tree, logic_tran finished at the typical corner (12.1 minutes, every sampled phase right), where it had stopped with the hand tree.
+
+Agreement with the dither running
+---------------------------------
+
+The row agreement compares the model with the transistors at 16 static codes with the dither off. With the dither on, the model's mean output at a code is exactly its static output, because a + b = x at every phase and its bit currents do not depend on the switching. On transistors the mean moves by the dither shift, which dither_charge measures at codes 128, 256 and 383 as the mean TIA output over whole dither periods with the dither on against off (``make dither``, outside CI). The filter passes that mean at its DC gain, so at those codes the model's dithered mean differs from the transistors' by at most the static error of agreement plus the shift. With the extracted array and the TIA's present output stage, ``signoff sim signoff/pendith.toml dither_charge`` read a worst shift of 0.058, 0.140 and 0.124 LSB at tt, slow and fast (at codes 128, 256 and 128). No separate dithered comparison is run.

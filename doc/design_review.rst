@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The first landing was then reviewed with the waveforms of one CI run, which added the cases R7 to R10 and m9 to m13. The table keeps each finding, its fix and the run that covers it. A covering run marked *not built yet* does not exist in the project today, and its row stands in ``signoff/pending``.
+The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The first landing was then reviewed with the waveforms of one CI run, which added the cases R7 to R10 and m9 to m13. The table keeps each finding, its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - The row thd_gain holds every one of 20 seeds to a 6 dB gain, while seeds near the quantization floor of the test tone gain less. The specification holds the bar on the seed worst without dither.
      - Serious
      - The locked row keeps its bar and stays pending with a reason that starts with 'tool:'. A short project check reads each seed's thd_plain and thd_gain from the sign-off tables and judges the seed worst without dither at each corner.
-     - The model bench and that check (not built yet)
+     - The model bench at every corner and seed, and ``make thd-gain`` (scripts/thd_gain.py, with tests/test_thd_gain.py), which CI runs after sign-off
    * - R2
      - Once the array is drawn, a fault planted in the array schematic reaches LVS only and moves no figure of the model.
      - Serious
      - The circuit fault that must move the model crosses channel A's bit lines 6 and 7 in ``pendith_dac``, which is never drawn.
-     - A fault entry on the thd row (not built yet)
+     - The fault entry dac_bitlines_crossed, whose patch crosses a6 and a7 on to each other's bit lines, so the model's THD rises far above the limit
    * - R3
      - Moving one unit out of its common-centroid place keeps every connection, so LVS still matches.
      - Serious
@@ -41,7 +41,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - The plan checks the model against the transistors with dither off. With dither on, every bit that turns on moves the charge of its common node, which sits 0.2 V higher while the bit is steered to a dump node at vdd, out of the summing node. The mean output then moves with the dither in a way that the model does not carry.
      - Serious
      - The dump node is held at vcm by a follower (``pendith_dump``), so the common node sits at the same voltage in both switch states. Its loop has its own phase margin row.
-     - dither_charge at codes 128, 256 and 383 (``make dither``, outside CI), dump_ac. The dithered agreement run is not built yet.
+     - dither_charge at codes 128, 256 and 383 (``make dither``, outside CI), dump_ac, and agreement with the dither off. The design notes give the bound on the dithered mean (section "Agreement with the dither running").
    * - R7
      - The midscale bench needed reltol 1e-5 to pass the clock edges with the logic on transistors, and then finished inside its 45-minute guard on one machine and not on another, so CI's verdict depended on the machine.
      - Serious
@@ -60,33 +60,33 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - R10
      - The logic's SPICE netlist carried no wire loads.
      - Minor
-     - The netlist converter adds 1 fF a net and 1 fF for each input pin on it, marked as an estimate in the generated file.
+     - The logic in the transistor benches is the flow's routed netlist, and each of its nets carries the capacitance that OpenROAD extracts from the routed layout, marked as such in the generated file.
      - tests/test_logic_netlist.py, and every bench with the logic on transistors
    * - m1
      - The test tone alone has a quantization floor near -73.5 dBc at the filter output, not -78 dBc.
      - Minor
      - The model's long records add a TPDF dither of 1 LSB to the tone. The transistor runs keep the plain tone.
-     - The model bench (not built yet)
+     - The model bench, whose tone stays inside codes 128 to 383
    * - m2
      - A code register that resets to 0 sends a = b = 0 at the first edge after release.
      - Minor
      - Reset loads x = 256 and a = b = 128, and whole_mid starts at that state.
-     - RTL. The logic_tb case is not built yet.
+     - logic_tb (reset from time zero, release, and a reset pulse between clock edges, on the RTL and the routed netlist)
    * - m3
      - At code 511, b computed from the clamped a wraps to 0.
      - Minor
      - b is taken from the unclamped a, then both are clamped.
-     - RTL. The logic_tb case is not built yet.
+     - logic_tb (code 511 at every phase with dither on and off)
    * - m4
      - Code 127 fits at every phase yet was to be flagged, and the clamp at 511 with dither off was silent.
      - Minor
      - ovr is asserted whenever a clamp acts.
-     - RTL. The logic_tb case is not built yet.
+     - logic_tb (ovr checked at every code and phase)
    * - m5
      - The follower's gain error and the TIA's code-dependent offset were missing from the model.
      - Minor
      - The block runs fit the filter's DC gain and offset and the TIA's transfer with a quadratic.
-     - agreement (not built yet)
+     - agreement at every corner
    * - m6
      - a0..a7 named both the array drains and the logic outputs.
      - Minor
@@ -96,7 +96,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - With mismatch the static residual reaches 0.9 LSB before the filter and 0.16 LSB after it at the fast corner.
      - Minor
      - Budget corrected. The model bench prints each seed's residual.
-     - The model bench (not built yet)
+     - The model bench's residual_lsb record at every corner and seed
    * - m8
      - The CPU time a clock was measured without the array.
      - Minor
@@ -107,7 +107,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - array_dc holds the summing node at exactly 0.46 x vdd, while the TIA holds it 1.6 to 1.9 mV lower.
      - Minor
      - The model's block runs take the bit currents at the TIA's own level.
-     - The model bench (not built yet)
+     - The model bench, and agreement at every corner
    * - m10
      - LVS merges parallel devices and allows 1 % in size, so a unit moved between the two bit-7 lines matches.
      - Minor
@@ -121,13 +121,13 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - m12
      - One hand clock buffer on 36 flip-flops breaks the kit's fan-out limit of 8, which the flow's clock tree obeys.
      - Minor
-     - A root buffer drives five leaf buffers of at most eight flip-flops each, until the flow's own tree replaces it.
-     - whole_mid
+     - The flow's own clock tree, built with clusters of at most eight flip-flops, is part of the routed netlist in the transistor benches.
+     - logic_flow, whole_mid
    * - m13
      - The agreement codes miss the lower dithered end 127, and the model's tone with its TPDF dither reaches code 384.
      - Minor
      - The agreement codes run from 127 to 383, and the model's input stays inside 127 to 383.
-     - The model and agreement benches (not built yet)
+     - The model and agreement benches
 
 Loop margins
 ------------
