@@ -71,8 +71,8 @@ meas tran a_run1 find acode at=1520n
 meas tran b_run1 find bcode at=1520n
 meas tran a_run2 find acode at=1770n
 meas tran b_run2 find bcode at=1770n
-meas tran a_run3 find acode at=2020n
-meas tran b_run3 find bcode at=2020n
+meas tran a_run3 find acode at=2145n
+meas tran b_run3 find bcode at=2145n
 meas tran a_run4 find acode at=2520n
 meas tran b_run4 find bcode at=2520n
 meas tran sum_min min sumcode from=300n to=2.6u

@@ -44,9 +44,10 @@ rload out 0 100k
 
 * Run one dither period from 0.5 us after the dither's first step at 0.47 us.
 * The mean output still settles then, and the residual measurement removes that drift.
+* Hold the step to 2 ns. With 5 ns, ngspice stopped with 'timestep too small' inside a falling clock edge of the routed logic at tt.
 .control
 save v(out) v(xdut.xcore.vcm) i(vsupply)
-tran 5n 3u 0 5n
+tran 5n 3u 0 2n
 let out = v(out)
 let vcm = v(xdut.xcore.vcm)
 let supply = i(vsupply)

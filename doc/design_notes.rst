@@ -318,3 +318,8 @@ Agreement with the dither running
 ---------------------------------
 
 The row agreement compares the model with the transistors at 16 static codes with the dither off. With the dither on, the model's mean output at a code is exactly its static output, because a + b = x at every phase and its bit currents do not depend on the switching. On transistors the mean moves by the dither shift, which dither_charge measures at codes 128, 256 and 383 as the mean TIA output over whole dither periods with the dither on against off (``make dither``, outside CI). The filter passes that mean at its DC gain, so at those codes the model's dithered mean differs from the transistors' by at most the static error of agreement plus the shift. With the extracted array and the TIA's present output stage, ``signoff sim signoff/pendith.toml dither_charge`` read a worst shift of 0.058, 0.140 and 0.124 LSB at tt, slow and fast (at codes 128, 256 and 128). No separate dithered comparison is run.
+
+Midscale bench stops inside a falling clock edge
+------------------------------------------------
+
+With the routed logic and the resized TIA output stage together, whole_mid stopped at the typical corner with 'timestep too small' at 1.094 us, 0.36 ns into a falling clock edge, naming the node _117_ of the phase counter's next-state logic (a NAND2 output that feeds an XOR2 into the D pin of a flip-flop). Each change alone had passed: the routed logic with the old TIA (residual 0.029 LSB) and the resized TIA with the synthesised logic (0.030 LSB). The stop moves with settings that should not bear on it. Each of the following was run by hand on a copy of the deck at tt: the same deck stopped at 3 us length and passed the same edge at 1.25 us; without KLU it stopped at 0.594 us (node iref); with maxord = 2 at 1.094 us; with rshunt = 1e12 at 1.813 us (node _117_ again). rshunt = 1e10, trtol = 1, and a maximum step of 2 ns in place of 5 ns each ran the 3 us at tt (residual 0.031 LSB, power 1.006 mW with 2 ns), and the first and last also at slow and fast. whole_mid now holds the step to 2 ns, because that adds no element to the circuit. It costs about a fifth more CPU (971 s at tt against about 800 s).
