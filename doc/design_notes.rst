@@ -267,6 +267,8 @@ Logic testbench stops at fast and hot at 1.08 V
 
 logic_tran stopped at fast_hot_low and at fast_wcs with "timestep too small" at 1.594 us, naming the node clk, at the rising clock edge of the 25th cycle. The testbench drives the clock pins of all 36 flip-flops from its pulse source through 100 ohm, which is the case that stopped whole_mid at a falling edge. With a kit buffer (sg13g2_buf_4) and 20 fF of wire between the source and clk, the same run finished its 2.6 us at fast_hot_low with the right channel codes at every sampled phase, in 707 s of CPU. It also passed at slow_cold and slow_bcs. logic_tran now takes the IP's clock tree (circuits/pendith.sp) in place of that trial buffer, and with it, and its own tightened tolerances, it stopped at 1.969 us at the typical corner. The clock-pin wire load that lets whole_mid pass has not been tried in logic_tran, which has no row, so the logic alone on transistors is not shown working at ff, 1.08 V and 85 C. The item stands in signoff/pending.
 
+With the routed logic and its own clock tree in place of the hand tree, logic_tran finished at the typical corner and at fast_hot_low (12 to 14 minutes each, ``signoff sim`` of the main and the crossings configuration). The channel codes at the sampled edges were right at both, but two rows of the crossings configuration first read 80 and 176 in place of 64 and 192, because their sample still sat where the dither's lowest phase was before the reset phase moved two steps earlier. The sample now sits two clocks later, and at fast_hot_low all three rows are met (64, 192 and no ovr). The item is closed.
+
 Bit skew at the crossings
 -------------------------
 

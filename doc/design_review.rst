@@ -132,7 +132,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
 Loop margins
 ------------
 
-The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/pendith.toml BENCH --corner CORNER``. tia_ac and dump_ac report the worse of codes 0 and 510.
+The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/pendith.toml BENCH --corner CORNER``. tia_ac and dump_ac report the worse of codes 0 and 510. The pm_tia figures are those after the TIA's output stage was resized (design notes, section "Dithered THD held up by the TIA's bend").
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +144,9 @@ The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/
      - fast
    * - pm_tia (deg)
      - tia_ac
-     - 67.4
-     - 71.2
-     - 63.4
+     - 68.4
+     - 73.3
+     - 65.0
    * - pm_filter (deg)
      - filter_ac
      - 68.7
