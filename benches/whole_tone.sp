@@ -72,12 +72,12 @@ rload out 0 100k
 * its pivots.
 .options chgtol=1e-12 klu
 
-* Settle 14 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
+* Settle 18 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
 * The tone starts from rest at midscale, which leaves a transient near 50 LSB that decays with the filter's poles (1.5 us at tt, 1.8 us at slow).
-* The window one dither period earlier then starts 12 us after the tone. Runs of 36.4 us cut at this length, before the solver settings above, read a shift of 0.06 dB at slow and 0.01 dB at tt.
+* The window one dither period earlier then starts 16 us after the tone. With 4 us less, the slow corner's window shift read 1.0 dB once the THD had fallen to -71 dBc, and 0.08 dB with this length.
 .control
 save v(out)
-tran 5n 34.4u 0 5n
+tran 5n 38.4u 0 5n
 let out = v(out)
 set wr_singlescale
 set wr_vecnames

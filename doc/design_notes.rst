@@ -325,3 +325,8 @@ Midscale bench stops inside a falling clock edge
 ------------------------------------------------
 
 With the routed logic and the resized TIA output stage together, whole_mid stopped at the typical corner with 'timestep too small' at 1.094 us, 0.36 ns into a falling clock edge, naming the node _117_ of the phase counter's next-state logic (a NAND2 output that feeds an XOR2 into the D pin of a flip-flop). Each change alone had passed: the routed logic with the old TIA (residual 0.029 LSB) and the resized TIA with the synthesised logic (0.030 LSB). The stop moves with settings that should not bear on it. Each of the following was run by hand on a copy of the deck at tt: the same deck stopped at 3 us length and passed the same edge at 1.25 us; without KLU it stopped at 0.594 us (node iref); with maxord = 2 at 1.094 us; with rshunt = 1e12 at 1.813 us (node _117_ again). rshunt = 1e10, trtol = 1, and a maximum step of 2 ns in place of 5 ns each ran the 3 us at tt (residual 0.031 LSB, power 1.006 mW with 2 ns), and the first and last also at slow and fast. whole_mid now holds the step to 2 ns, because that adds no element to the circuit. It costs about a fifth more CPU (971 s at tt against about 800 s).
+
+Tone record too short once the THD fell
+---------------------------------------
+
+After the TIA's output stage was resized, the CI run of commit 69296a5 read -71.4 dBc on whole_tone's last period at the slow corner, and -70.4 dBc on the window 2 us earlier, so the project row tone_settled failed with 1.0 dB against its 0.5 dB. The record had been sized when the THD was near -66 dBc, where the rest of the start transient (decaying with the filter's poles, 1.9 us at slow) lay far below the harmonics. At -71 dBc the same rest is only about 15 dB below them. The record is now 4 us longer (38.4 us), which takes the transient down by about 18 dB more, and ``signoff sim signoff/pendith.toml whole_tone --corner slow`` read -71.2 dBc with a shift of 0.075 dB.
