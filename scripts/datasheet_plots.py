@@ -100,8 +100,8 @@ def plot_filter(spec, out):
     for corner in CORNERS:
         data = read_table(spec / "filter_ac" / corner / "filter_response.txt")
         axis.semilogx(data[:, 0], data[:, 1], label=corner)
-    axis.set_xlim(1e3, 1e7)
-    axis.set_ylim(-60, 5)
+    axis.set_xlim(1e3, 1e8)
+    axis.set_ylim(-70, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("filter output / TIA output (dB)")
     axis.set_title("Filter response with its rated load, schematic")
