@@ -314,7 +314,7 @@ Routed logic
 
 The logic now goes through the kit's stock OpenROAD flow (``scripts/flow/run.sh``, slow and fast Liberty corners, a 5 % derate), and its final netlist, with the flow's own clock tree, is the logic of every transistor and d_cosim bench. Three things failed on the way. The flow's default mapping drove a7 and b7, whose flip-flops reset to 1, through an inverter after a reset flip-flop, so those two bits would switch one gate later than the others. A mapping file of the project's own puts them on reset flip-flops that store the inverse and drive the port from Q_N, but its first version used escaped module names, which the flow does not read, and synthesis stopped with "cannot be legalized". The unused Q of those flip-flops has no wire, so the routed extraction gives it no capacitance, and the netlist converter first failed on it; one-pin nets that are not ports now get no load, and any other net missing from the extraction still fails. The clock-tree tool adds dummy loads with unconnected outputs, and each now gets an open net of its own, with its direction checked against the cell's definition.
 
-The routed logic has 243 cells against 128 before (26 input buffers, 9 clock buffers, 7 dummy clock loads and 2 hold delay cells), and it meets setup with 42.3 ns and hold with 0.13 ns to spare at the slow and fast corners with no routing or antenna violation (``signoff sim signoff/pendith.toml logic_flow``). With its own clock tree, logic_tran finished at the typical corner (12.1 minutes, every sampled phase right), where it had stopped with the hand tree.
+The routed logic has 243 cells against 128 before (26 input buffers, 9 clock buffers, 7 dummy clock loads and 2 hold delay cells), and it meets setup with 42.3 ns and hold with 0.13 ns to spare at the slow and fast corners with no routing or antenna violation (``signoff sim signoff/pendith.toml logic_flow``). With its own clock tree, logic_tran finished at the typical corner (12.1 minutes), where it had stopped with the hand tree, and its channel codes followed the triangle at every sampled edge.
 
 Agreement with the dither running
 ---------------------------------
