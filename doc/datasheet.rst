@@ -273,7 +273,7 @@ Every figure comes from the CI run of commit e2d60dd on a clean clone (``signoff
      - 50.9
      - 58.9
      - uV rms
-     - schematic, .noise estimate (noise_out, outside CI)
+     - schematic and extracted array, .noise estimate (noise_out, outside CI)
    * - Setup slack of the logic
      - 16 MHz, slow and fast Liberty corners, 5 % derate
      - 42.26
@@ -326,7 +326,7 @@ The filter's response from the TIA output to the filter output with its rated lo
 Output noise
 ------------
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the output noise is an estimate from ``.noise`` on the analog core at midscale (a = b = 128) with the dither stopped, the reference current fed through its 10 Mohm source impedance and the rated load on the output (``signoff sim signoff/pendith.toml noise_out --corner tt,slow,fast``, schematic, outside CI). The same deck checks that the kit's rppd resistors make noise: a lone strip's noise reads 1.0003 times 4kTR at the typical corner. The band from 1 kHz to 1 MHz holds the tone, its harmonics up to the fifth and the filter's roll-off. The noise with the dither running, which the switching adds, is not estimated.
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the output noise is an estimate from ``.noise`` on the analog core at midscale (a = b = 128) with the dither stopped, the reference current fed through its 10 Mohm source impedance and the rated load on the output (``signoff sim signoff/pendith.toml noise_out --corner tt,slow,fast``, schematic with the extracted array, outside CI). The same deck checks that the kit's rppd resistors make noise: a lone strip's noise reads 1.0003 times 4kTR at the typical corner. The band from 1 kHz to 1 MHz holds the tone, its harmonics up to the fifth and the filter's roll-off. The noise with the dither running, which the switching adds, is not estimated.
 
 .. list-table::
    :header-rows: 1
