@@ -202,11 +202,107 @@ def test_garbled_wire_load_fails(tmp_path):
 
 
 ROUTED = CASES / "logic_routed.json"
-ROUTED_SPEF = CASES / "logic_routed.spef"
-ROUTED_DEF = CASES / "logic_routed.def"
+# A hand-written extraction and placement of the routed case, kept as text here
+# and written into each test's own folder, so no layout file is committed.
+ROUTED_SPEF_TEXT = r"""*SPEF "ieee 1481-1999"
+*DESIGN "routed"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 clknet_0_clk
+*2 clk
+*3 rst_n
+*4 d
+*5 q
+*6 clkbuf_0_clk
+*7 q\[0\]\$_DFF_PN1_
+*8 clkload0
+
+*PORTS
+clk I
+rst_n I
+d I
+q O
+
+*D_NET *2 0.0021
+*CONN
+*P clk I
+*I *6:A I *L 0.0027
+*CAP
+1 clk 0.0021
+*RES
+*END
+
+*D_NET *1 0.0105
+*CONN
+*I *6:X O *D sg13g2_buf_4
+*I *7:CLK I *D sg13g2_dfrbp_1
+*I *8:A I *D sg13g2_inv_1
+*CAP
+1 *6:X 0.004
+2 *7:CLK 0.004
+3 *8:A 0.0025
+*RES
+1 *6:X *7:CLK 12.5
+2 *6:X *8:A 10.0
+*END
+
+*D_NET *3 0.0008
+*CONN
+*P rst_n I
+*I *7:RESET_B I *D sg13g2_dfrbp_1
+*CAP
+1 *7:RESET_B 0.0008
+*END
+
+*D_NET *4 0.00125
+*CONN
+*P d I
+*I *7:D I *D sg13g2_dfrbp_1
+*CAP
+1 *7:D 0.00125
+*END
+
+*D_NET *5 0.0032
+*CONN
+*P q O
+*I *7:Q_N O *D sg13g2_dfrbp_1
+*CAP
+1 *7:Q_N 0.0032
+*END
+"""
+
+ROUTED_DEF_TEXT = r"""VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN routed ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 20000 20000 ) ;
+COMPONENTS 5 ;
+    - FILLER_0_0 sg13g2_fill_2 + SOURCE DIST + PLACED ( 0 0 ) N ;
+    - FILLER_0_2 sg13g2_fill_1 + SOURCE DIST + PLACED ( 960 0 ) N ;
+    - clkbuf_0_clk sg13g2_buf_4 + SOURCE TIMING + PLACED ( 1440 0 ) N ;
+    - clkload0 sg13g2_inv_1 + SOURCE TIMING + PLACED ( 4320 0 ) N ;
+    - q\[0\]\$_DFF_PN1_ sg13g2_dfrbp_1 + PLACED ( 0 3780 ) FS ;
+END COMPONENTS
+END DESIGN
+"""
 
 
-def run_routed(tmp_path, netlist=ROUTED, spef=ROUTED_SPEF, layout=ROUTED_DEF, extra=()):
+def routed_file(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def run_routed(tmp_path, netlist=ROUTED, spef=None, layout=None, extra=()):
+    spef = spef or routed_file(tmp_path, "routed.spef", ROUTED_SPEF_TEXT)
+    layout = layout or routed_file(tmp_path, "routed.def", ROUTED_DEF_TEXT)
     options = ["--spef", str(spef), "--def", str(layout), "--clock", "clk", "--registered", "q"]
     return run(netlist, kit_spice(), tmp_path / "routed.sp", top="routed", ports="clk,rst_n,d,q",
                extra=options + list(extra))
@@ -248,8 +344,7 @@ def test_left_out_cells_are_listed(tmp_path):
     assert not any("FILLER" in line or "fill_" in line for line in lines[2:])
 
 
-def edited_text(tmp_path, source, old, new, name):
-    text = source.read_text()
+def edited_text(tmp_path, text, old, new, name):
     assert old in text
     path = tmp_path / name
     path.write_text(text.replace(old, new))
@@ -270,7 +365,7 @@ def edited_text(tmp_path, source, old, new, name):
 ], ids=["garbled cap", "negative cap", "unknown unit", "no unit", "unknown instance", "unknown pin",
         "two bits", "garbled name map", "missing net"])
 def test_broken_extraction_fails(tmp_path, old, new, message):
-    spef = edited_text(tmp_path, ROUTED_SPEF, old, new, "broken.spef")
+    spef = edited_text(tmp_path, ROUTED_SPEF_TEXT, old, new, "broken.spef")
     result = run_routed(tmp_path, spef=spef)
     assert result.returncode != 0
     assert message in result.stderr
@@ -286,7 +381,7 @@ def test_broken_extraction_fails(tmp_path, old, new, message):
     ([("- FILLER_0_0 sg13g2_fill_2", "FILLER_0_0 sg13g2_fill_2")], "unreadable component"),
 ], ids=["left-out cell with devices", "unknown master", "wrong count", "missing netlist cell", "no section", "garbled entry"])
 def test_broken_layout_fails(tmp_path, edits, message):
-    text = ROUTED_DEF.read_text()
+    text = ROUTED_DEF_TEXT
     for old, new in edits:
         assert old in text
         text = text.replace(old, new)
@@ -299,8 +394,8 @@ def test_broken_layout_fails(tmp_path, edits, message):
 
 @pytest.mark.parametrize("missing", ["spef", "def"])
 def test_missing_layout_file_fails(tmp_path, missing):
-    spef = tmp_path / "absent.spef" if missing == "spef" else ROUTED_SPEF
-    layout = tmp_path / "absent.def" if missing == "def" else ROUTED_DEF
+    spef = tmp_path / "absent.spef" if missing == "spef" else routed_file(tmp_path, "routed.spef", ROUTED_SPEF_TEXT)
+    layout = tmp_path / "absent.def" if missing == "def" else routed_file(tmp_path, "routed.def", ROUTED_DEF_TEXT)
     result = run_routed(tmp_path, spef=spef, layout=layout)
     assert result.returncode != 0
     assert "absent" in result.stderr
