@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-picture test tone mid dither signoff thd-gain plots pending clean
+.PHONY: all flow logic layout layout-picture units test tone mid dither signoff thd-gain plots pending clean
 
 all: logic
 
@@ -25,6 +25,11 @@ layout:
 # Redraw the committed picture of the array, doc/pendith_array.png
 layout-picture:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py --picture
+
+# Count the units of every bit line in the drawn array's extraction
+units: layout
+	signoff extract signoff/pendith_array.toml pendith_array
+	python3 scripts/layout/count_units.py build/extracted/pendith_array.spice
 
 # Run the project's own tests
 test:

@@ -105,13 +105,15 @@ def measure_residual(path, period, points, vdd):
     # Remove the drift of the mean, which still settles after the dither starts.
     # The window's two ends are one dither period apart, so the line between
     # them carries the drift alone and leaves the ripple whole.
+    raw = (np.max(out) - np.min(out)) / lsb
     drift = columns["out"][-1] - out[0]
     out = out - drift * (grid - grid[0]) / period
     # The supply source's current is negative while it delivers power.
     power = -vdd * np.mean(supply)
     if not power > 0:
         raise MeasureError(f"the supply delivers {power:.4g} W")
-    return {"residual_lsb": (np.max(out) - np.min(out)) / lsb, "drift_lsb": drift / lsb, "lsb_mv": lsb * 1e3,
+    return {"residual_lsb": (np.max(out) - np.min(out)) / lsb, "residual_raw_lsb": raw, "drift_lsb": drift / lsb,
+            "lsb_mv": lsb * 1e3,
             "power_mw": power * 1e3}
 
 

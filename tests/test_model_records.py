@@ -93,7 +93,7 @@ def test_worst_error_finds_the_largest_in_either_order(order):
 
 
 def test_worst_error_takes_the_size_of_a_negative_error():
-    index, error = records.worst_error([0.6, 0.6002], [0.6001, 0.6], 1e-3)
+    index, error = records.worst_error([0.6001, 0.6], [0.6, 0.6002], 1e-3)
     assert (index, error) == (1, pytest.approx(0.2, rel=1e-6))
 
 

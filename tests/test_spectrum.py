@@ -88,6 +88,16 @@ def test_residual_removes_the_drift(tmp_path, drift):
     assert figures["drift_lsb"] == pytest.approx(drift, rel=0.02)
 
 
+# Keep the drift in the raw peak to peak
+@pytest.mark.parametrize("drift", [0.0, 0.3, -0.3, 1.0])
+def test_raw_residual_keeps_the_drift(tmp_path, drift):
+    figures = spectrum.measure_residual(midscale(tmp_path, 0, 0.4, drift=drift), 2e-6, 8192, 1.2)
+    phase = np.linspace(0, 1, 100001)
+    # The window starts half a ripple period in, where the ripple falls
+    wave = -0.2 * np.sin(2 * math.pi * phase) + drift * phase
+    assert figures["residual_raw_lsb"] == pytest.approx(np.ptp(wave), rel=0.02)
+
+
 def test_residual_keeps_a_ripple_that_is_not_periodic(tmp_path):
     # A step inside the window is no drift, so it stays in the residual.
     path = midscale(tmp_path, 0, 0.0)

@@ -16,10 +16,12 @@ def run(path, samples=3):
     return thd_gain.main([str(path), "--samples", str(samples)])
 
 
-def reordered(tmp_path, name, key):
+def reordered(tmp_path, name, descending):
+    """The table with its seeds in rising or falling order."""
     lines = (CASES / name).read_text().splitlines()
+    rows = sorted(lines[1:], key=lambda line: int(line.split(",")[1].split()[-1]), reverse=descending)
     path = tmp_path / f"sorted_{name}"
-    path.write_text("\n".join([lines[0]] + sorted(lines[1:], key=key)) + "\n")
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
     return path
 
 
@@ -41,7 +43,9 @@ def test_worst_seed_missed(capsys):
 @pytest.mark.parametrize("name,result", [("thd_gain_met.csv", 0), ("thd_gain_missed.csv", 1)])
 @pytest.mark.parametrize("descending", [False, True])
 def test_order(tmp_path, capsys, name, result, descending):
-    path = reordered(tmp_path, name, key=lambda line: (line.split(",")[0], line.split(",")[1][::-1 if descending else 1]))
+    path = reordered(tmp_path, name, descending)
+    seeds = [line.split(",")[1].split()[-1] for line in path.read_text().splitlines()[1:]]
+    assert seeds[0] == ("3" if descending else "1")
     assert run(path) == result
     assert "seed 2 is worst" in capsys.readouterr().out
 

@@ -13,3 +13,28 @@ foreach corner $::env(CORNERS) {
     puts $report [format "%s setup %.4f hold %.4f" $corner $setup $hold]
 }
 close $report
+
+# Write the input window at the clock pin for each corner
+# The inputs are timed from the clock pin with no delay, so the worst slacks
+# give the setup time before the next clock edge and the hold time after it.
+# Nothing is written after this step, so the changed delays stay here.
+set inputs [all_inputs -no_clocks]
+set period [get_property [get_clocks clk] period]
+set_input_delay -clock clk -max 0.0 $inputs
+set_input_delay -clock clk -min 0.0 $inputs
+set report [open $::env(REPORTS_DIR)/pendith_inputs.txt w]
+foreach corner $::env(CORNERS) {
+    # Read each slack before the next search, which frees the path ends of the last one
+    set paths [find_timing_paths -from $inputs -path_delay max -corner $corner]
+    if { [llength $paths] == 0 } {
+        error "corner $corner has no timed setup path from the inputs"
+    }
+    set setup_time [expr {$period - 1e9 * [[lindex $paths 0] slack]}]
+    set paths [find_timing_paths -from $inputs -path_delay min -corner $corner]
+    if { [llength $paths] == 0 } {
+        error "corner $corner has no timed hold path from the inputs"
+    }
+    set hold_time [expr {-1e9 * [[lindex $paths 0] slack]}]
+    puts $report [format "%s setup %.4f hold %.4f" $corner $setup_time $hold_time]
+}
+close $report

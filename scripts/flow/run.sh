@@ -54,6 +54,21 @@ read -r setup hold < <(awk '
     { bad = 1 }
     END { if (bad || corners != 2) exit 1; print setup, hold }' "$slack") || fail "unreadable slack report $slack"
 
+# Read the input window at the clock pin, the worst of both corners
+inputs="$reports/pendith_inputs.txt"
+[ -s "$inputs" ] || fail "no input window report $inputs"
+echo "flow: input window by corner"
+cat "$inputs"
+read -r input_setup input_hold < <(awk '
+    $2 == "setup" && $4 == "hold" && NF == 5 && $3 ~ /^-?[0-9.]+$/ && $5 ~ /^-?[0-9.]+$/ {
+        corners++
+        if (corners == 1 || $3 > setup) setup = $3
+        if (corners == 1 || $5 > hold) hold = $5
+        next
+    }
+    { bad = 1 }
+    END { if (bad || corners != 2) exit 1; print setup, hold }' "$inputs") || fail "unreadable input window report $inputs"
+
 # Count the violations of detailed routing and the antenna check
 # The router's count must match its report, so a report in another format
 # can't pass as clean.
@@ -74,3 +89,5 @@ echo "flow: $drc_errors detailed routing violations, $antenna_nets nets with ant
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $((drc_errors + antenna_nets))"
+echo "input_setup_ns = $input_setup"
+echo "input_hold_ns = $input_hold"

@@ -1,5 +1,6 @@
 """Tests of the logic testbench command"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -48,7 +49,7 @@ def run(root, kit, tmp_path):
     work = tmp_path / "work"
     work.mkdir()
     print(f"running logic_tb.sh in {root}")
-    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": str(kit), "SIGNOFF_DIR": str(work)}
+    env = {"PATH": os.environ["PATH"], "PDK_ROOT": str(kit), "SIGNOFF_DIR": str(work)}
     result = subprocess.run(["bash", str(root / "scripts" / "logic" / "logic_tb.sh")],
                             capture_output=True, text=True, env=env)
     figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", result.stdout, re.M)}
