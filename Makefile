@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-picture units test tone mid dither signoff thd-gain plots pending clean
+.PHONY: all flow logic layout layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
 
 all: logic
 
@@ -35,13 +35,18 @@ units: layout
 test:
 	python3 -m pytest -q tests
 
-# Run the main job, the 50 kHz tone on transistors
+# Run the main job, the 50 kHz tone on transistors, and draw its spectrum in build/tone_CORNER.png
 tone: logic layout
-	signoff sim $(SIGNOFF_CONFIG) whole_tone --corner $(CORNER) -j $(JOBS)
+	bash scripts/tone.sh $(SIGNOFF_CONFIG) $(CORNER) $(JOBS)
 
 # Run the midscale residual and power bench
 mid: logic layout
 	signoff sim $(SIGNOFF_CONFIG) whole_mid --corner $(CORNER) -j $(JOBS)
+
+# Follow the midscale mean over 40 us with the dither running, at the slow corner where it drifts most
+# This bench stays out of CI for CI time, so its figures are recorded in the README.
+drift: logic layout
+	signoff sim $(SIGNOFF_CONFIG) mid_drift --corner slow -j 2
 
 # Measure the move of the mean output when the dither starts, at the three corners
 # This bench stays out of CI for CI time, so its figures are recorded in the README.

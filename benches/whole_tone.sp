@@ -2,7 +2,10 @@
 .include ../circuits/core.sp
 
 * Supply and reference
-vsupply vdd 0 {vdd}
+* Feed vdd through the resistance of the SoC's rail and bond, with the rail's own decoupling at the pin.
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+csupply vdd 0 200p
 ireference 0 iref 10u
 rreference iref 0 10meg
 creference iref 0 1p

@@ -64,6 +64,12 @@ def channel_inl(weights):
     return max(abs(error) for error in inl_curve(weights))
 
 
+def channel_dnl(weights):
+    """Largest |DNL| in LSB over every step of one code, against the endpoint LSB."""
+    curve = inl_curve(weights)
+    return max(abs(high - low) for low, high in zip(curve, curve[1:]))
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: inl.py RUN_FOLDER_OR_FILE", file=sys.stderr)
@@ -75,6 +81,7 @@ def main(argv):
         weights = {channel: [currents[f"{channel}{bit}"] - currents["off"] for bit in range(BITS)] for channel in "ab"}
         print(f"read {len(currents)} currents from {argv[1]}")
         inl = {channel: channel_inl(weights[channel]) for channel in "ab"}
+        dnl = {channel: channel_dnl(weights[channel]) for channel in "ab"}
     except BadInput as error:
         print(f"inl.py: {error}", file=sys.stderr)
         return 1
@@ -83,6 +90,9 @@ def main(argv):
     print(f"inl_a_lsb = {inl['a']:.5f}")
     print(f"inl_b_lsb = {inl['b']:.5f}")
     print(f"inl_lsb = {max(inl.values()):.5f}")
+    print(f"dnl_a_lsb = {dnl['a']:.5f}")
+    print(f"dnl_b_lsb = {dnl['b']:.5f}")
+    print(f"dnl_lsb = {max(dnl.values()):.5f}")
     print(f"iu_ua = {unit:.6f}")
     return 0
 

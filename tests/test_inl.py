@@ -88,3 +88,40 @@ def test_curve_of_heavy_msb():
     lsb = 256 / 255
     assert abs(curve[128] - (129 / lsb - 128)) < 1e-12
     assert curve[128] > 0 > curve[127]
+
+
+def one_bit_dnl(bit, error):
+    """Largest |DNL| of an 8-bit channel whose bit carries 2^bit (1 + error) units.
+
+    The bit's excess lands on the step into code 2^bit, where it turns on, and below
+    bit 7 also on the step into code 2^(bit + 1), where it turns off.
+    """
+    excess = 2**bit * error
+    lsb = (255 + excess) / 255
+    steps = [(1 + excess) / lsb - 1]
+    if bit < 7:
+        steps.append((1 - excess) / lsb - 1)
+    return max(abs(step) for step in steps)
+
+
+# Find the major carry's DNL of a heavy or light MSB, and keep the channels apart
+@pytest.mark.parametrize("case, error", [("inl_a7_heavy.txt", 0.01), ("inl_a7_light.txt", -0.01)])
+def test_msb_gives_its_known_dnl(case, error):
+    values = figures(CASES / case)
+    assert one_bit_dnl(7, 0.01) == pytest.approx(1.268612, abs=1e-6)
+    assert values["dnl_a_lsb"] == pytest.approx(one_bit_dnl(7, error), abs=2e-4)
+    assert values["dnl_b_lsb"] == pytest.approx(0, abs=1e-5)
+    assert values["dnl_lsb"] == pytest.approx(values["dnl_a_lsb"])
+
+
+def test_ideal_bits_give_zero_dnl():
+    values = figures(CASES / "inl_ideal.txt")
+    assert values["dnl_lsb"] == pytest.approx(0, abs=1e-5)
+
+
+@pytest.mark.parametrize("case, worse, better", [("inl_worse_a.txt", "a", "b"), ("inl_worse_b.txt", "b", "a")])
+def test_worse_channel_sets_the_dnl(case, worse, better):
+    values = figures(CASES / case)
+    assert values[f"dnl_{worse}_lsb"] == pytest.approx(one_bit_dnl(6, 0.02), abs=2e-4)
+    assert values[f"dnl_{better}_lsb"] == pytest.approx(one_bit_dnl(5, 0.01), abs=2e-4)
+    assert values["dnl_lsb"] == pytest.approx(values[f"dnl_{worse}_lsb"])

@@ -47,6 +47,11 @@ module pendith_cosim (
         if (!rst_n) count <= 0;
         else        count <= (count + 1) % TONE_CLOCKS;
 
+    // Report progress every 64 clocks
+    always @(posedge clk)
+        if (rst_n && count % 64 == 0)
+            $display("tone bench: %0.1f us simulated", $realtime / 1000.0);
+
     // Change the code on the falling edge, away from the sampling edge
     always @(negedge clk)
         code <= rst_n ? tone[count] : tone[0];

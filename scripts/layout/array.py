@@ -246,15 +246,82 @@ def main():
     return 0
 
 
+def drain_line(top, x0, y0):
+    """Bit line of the unit at (x0, y0), from the via that its drain strap lands on."""
+    via = top.layout().layer(*VIA1)
+    probe = db.DBox(x0 + DRAIN_X - 0.05, y0 + FIRST_TRACK - TRACK_PITCH / 2,
+                    x0 + DRAIN_X + 0.05, y0 + FIRST_TRACK + len(LINES) * TRACK_PITCH)
+    found = set()
+    for shape in top.shapes(via).each_touching(probe):
+        index = round((shape.dbox.center().y - y0 - FIRST_TRACK) / TRACK_PITCH)
+        if 0 <= index < len(LINES):
+            found.add(LINES[index])
+    if len(found) != 1:
+        sys.exit(f"array.py: the unit at ({x0:.2f}, {y0:.2f}) lands on {sorted(found) or 'no bit line'}")
+    return found.pop()
+
+
 def write_picture():
-    """Save a small picture of the array with the kit's layer colours."""
+    """Save a small picture of the drawn array with each unit coloured by its bit line."""
+    drawn = db.Layout()
+    drawn.read(str(GDS))
+    top = drawn.top_cell()
+
+    # Colour each bit alike in both channels, channel a solid and channel b hatched
+    colours = [0xe6194b, 0xf58231, 0xffe119, 0x3cb44b, 0x42d4f4, 0x4363d8, 0x911eb4, 0xf032e6]
+    shades = {line: (100 + index, colours[int(line[2:])], 0 if line[1] == "a" else 8) for index, line in enumerate(LINES)}
+    dummy_layer, dummy_colour = 99, 0x505050
+    spine_layer, spine_colour = 98, 0xc0c0c0
+    text_layer = 97
+
+    # Draw a box for every unit and dummy, read back from the GDS
+    picture = db.Layout()
+    picture.dbu = drawn.dbu
+    cell = picture.create_cell("pendith_array_picture")
+    for instance in top.each_inst():
+        name = instance.cell.name
+        if name not in ("pendith_unit", "pendith_dummy"):
+            continue
+        x0, y0 = instance.dcplx_trans.disp.x, instance.dcplx_trans.disp.y
+        layer = dummy_layer if name == "pendith_dummy" else shades[drain_line(top, x0, y0)][0]
+        box(cell, (layer, 0), x0 - 0.3, y0 - 3.0, x0 + PITCH_X - 1.3, y0 + PITCH_Y - 3.3)
+
+    # Draw the metal3 spines and label every pin once, in a key to the right
+    for shape in top.shapes(drawn.layer(*METAL3)).each():
+        cell.shapes(picture.layer(spine_layer, 0)).insert(shape.dbox)
+    right = top.dbbox().right + 20.0
+    keys = LINES[::-1] + ["dummy"]
+    for row, key in enumerate(keys):
+        y = top.dbbox().top - 8.0 - row * 13.0
+        layer = dummy_layer if key == "dummy" else shades[key][0]
+        box(cell, (layer, 0), right, y - 4.5, right + 9.0, y + 4.5)
+        cell.shapes(picture.layer(text_layer, 0)).insert(db.DText(key, db.DTrans(right + 13.0, y)))
+    cell.shapes(picture.layer(text_layer, 0)).insert(
+        db.DText("pins da0..db7, vbu, vss on the metal3 spines at the left edge", db.DTrans(top.dbbox().left, top.dbbox().bottom - 12.0)))
+    scratch = GDS.with_name("pendith_array_picture.gds")
+    picture.write(str(scratch))
+
     view = lay.LayoutView()
-    view.load_layout(str(GDS), False)
-    view.load_layer_props(str(KIT / "tech/sg13g2.lyp"))
+    view.load_layout(str(scratch), False)
+    view.clear_layers()
+    for layer, colour, pattern in list(shades.values()) + [(dummy_layer, dummy_colour, 0), (spine_layer, spine_colour, 0)]:
+        properties = lay.LayerPropertiesNode()
+        properties.source = f"{layer}/0"
+        properties.fill_color = colour
+        properties.frame_color = colour
+        properties.dither_pattern = pattern
+        view.insert_layer(view.end_layers(), properties)
+    properties = lay.LayerPropertiesNode()
+    properties.source = f"{text_layer}/0"
+    properties.frame_color = 0xffffff
+    view.insert_layer(view.end_layers(), properties)
+    view.set_config("background-color", "#000000")
+    view.set_config("text-font", "1")
+    view.set_config("default-text-size", "8")
     view.max_hier()
     view.zoom_fit()
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 900, 460)
+    view.save_image(str(PNG), 1040, 460)
     print(f"array.py: wrote {PNG.relative_to(ROOT)}")
 
 
