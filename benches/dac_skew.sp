@@ -41,22 +41,29 @@ vb7 b7 0 0
 xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout dump vdd 0 pendith_dac
 
 .control
-save i(vout) v(xdac.da0) v(xdac.da7)
+save i(vout) v(xdac.da0) v(xdac.da7) v(xdac.xswa7.gon) v(xdac.xswa7.goff)
 tran 10p 220n 0 20p
 let iout_ua = -i(vout)*1e6
 meas tran off_ua find iout_ua at=19n
 meas tran lsb_ua find iout_ua at=115n
 meas tran all_ua find iout_ua at=215n
 
-* Time each bit at half its own current from its own edge.
+* Time each bit at the last crossing of half its own current after its own edge.
+* The gate edges kick several LSB through the switches' gate-drain capacitance, and the
+* first crossing of bit 0 comes before either of its gates has switched, so the skew is
+* taken from the last crossings. The first crossings are printed as a record.
 let lsb_half = off_ua + 0.5*(lsb_ua - off_ua)
 let msb_half = lsb_ua + 0.5*(all_ua - lsb_ua)
-meas tran lsb_half_time when iout_ua=lsb_half cross=1 from=20n to=115n
-meas tran msb_half_time when iout_ua=msb_half cross=1 from=120n to=215n
+meas tran lsb_half_time when iout_ua=lsb_half cross=last from=20n to=115n
+meas tran msb_half_time when iout_ua=msb_half cross=last from=120n to=215n
 let lsb_delay_ns = (lsb_half_time - 20n)*1e9
 let msb_delay_ns = (msb_half_time - 120n)*1e9
 let skew_ns = msb_delay_ns - lsb_delay_ns
 print lsb_delay_ns msb_delay_ns skew_ns
+meas tran lsb_first_time when iout_ua=lsb_half cross=1 from=20n to=115n
+meas tran msb_first_time when iout_ua=msb_half cross=1 from=120n to=215n
+let first_skew_ns = (msb_first_time - 120n - lsb_first_time + 20n)*1e9
+print first_skew_ns
 
 * Time the settling of bit 7 to within half an LSB, and the dip of its bit line.
 let error_ua = abs(iout_ua - all_ua)
@@ -65,6 +72,11 @@ let msb_settle_ns = (msb_settle_time - 120n)*1e9
 print msb_settle_ns
 meas tran da7_min_v min v(xdac.da7) from=115n to=220n
 meas tran da7_final_v find v(xdac.da7) at=215n
+let da7_dip_mv = (da7_final_v - da7_min_v)*1e3
+print da7_dip_mv
+
+* Take the gate voltage of bit 7 where its two gates cross.
+meas tran msb_cross_v find v(xdac.xswa7.gon) when v(xdac.xswa7.gon)=v(xdac.xswa7.goff) cross=1 from=120n to=125n
 .endc
 
 .end

@@ -60,12 +60,17 @@ let settle_off_ns = (settle_off_time - 70n)*1e9
 print settle_on_ns settle_off_ns
 
 * Compare the half-current times of the two bits on the rising edge of ctl.
+* Take the last crossing of each, because the gate kick through the switch crosses half of bit 0 before its gates switch.
 let lsb_ua = -i(vlsbout)*1e6
 meas tran lsb_on_ua find lsb_ua at=65n
-meas tran msb_half_time when iout_ua=0.5*i_on_ua rise=1
-meas tran lsb_half_time when lsb_ua=0.5*lsb_on_ua rise=1
+meas tran msb_half_time when iout_ua=0.5*i_on_ua cross=last from=20n to=65n
+meas tran lsb_half_time when lsb_ua=0.5*lsb_on_ua cross=last from=20n to=65n
 let skew_ns = (msb_half_time - lsb_half_time)*1e9
 print skew_ns
+meas tran msb_first_time when iout_ua=0.5*i_on_ua rise=1
+meas tran lsb_first_time when lsb_ua=0.5*lsb_on_ua rise=1
+let first_skew_ns = (msb_first_time - lsb_first_time)*1e9
+print first_skew_ns
 .endc
 
 .end

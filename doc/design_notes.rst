@@ -330,3 +330,147 @@ Tone record too short once the THD fell
 ---------------------------------------
 
 After the TIA's output stage was resized, the CI run of commit 69296a5 read -71.4 dBc on whole_tone's last period at the slow corner, and -70.4 dBc on the window 2 us earlier, so the project row tone_settled failed with 1.0 dB against its 0.5 dB. The record had been sized when the THD was near -66 dBc, where the rest of the start transient (decaying with the filter's poles, 1.9 us at slow) lay far below the harmonics. At -71 dBc the same rest is only about 15 dB below them. The record is now 4 us longer (38.4 us), which takes the transient down by about 18 dB more, and ``signoff sim signoff/pendith.toml whole_tone --corner slow`` read -71.2 dBc with a shift of 0.075 dB.
+
+Bit skew closed in the switch driver
+------------------------------------
+
+dac_skew, with the extracted array, read 0.33, 0.46 and 0.26 ns of skew at tt, slow and fast against the plan's budget of 0.2 ns, and a copy of the switch with its split stage scaled with the width read 0.09 ns at tt but 0.45 ns at slow. A copy of the deck that saved every node of the two switches showed three causes.
+
+The first is in the measurement. The edges at the switch gates kick several LSB into iout through the gate-drain capacitance of a 0.3 um switch, so the first crossing of half the bit-0 current came 0.03 to 0.05 ns after the switch input moved, before either of its gates had switched (at slow, gon of bit 0 was still at -0.02 V and its gates crossed 0.07 ns later). The 0.09 ns of the scaled copy came from the same kind of kick on bit 7, which reached 0.54 of its current at tt and 0.36 at slow, so the real transfer of bit 7 was timed at slow only. Both benches now time each bit at the last crossing of half its current after its edge, and print the first crossings as a record (first_skew_ns). Timed this way, the switch as it was read 0.25, 0.34 and 0.20 ns at tt, slow and fast, so the design still had to change.
+
+The second is the chain in front of the bit-7 switch. The split stage, one size for every bit, drove about 7 times its own gate area at bit 7 and about once its own at bit 0. Scaling it with the width moved that load onto the flip-flop instead.
+
+The third is the crossing. The 1 um long pull-down held goff of bit 7 near vdd for about 0.6 ns, so the current moved only when gon had come within a few percent of vdd (gates crossing at 1.15 V at tt and 1.02 V at slow), on the slow tail of its edge. Bit 0 crossed at 0.88 and 0.84 of vdd. After the crossing, the gate-drain charge of the 38.4 um switch and the bump of the common node cost bit 7 another 0.1 ns.
+
+The switch now has three stages on each phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - PMOS
+     - NMOS
+     - Before
+   * - Split (inverter and pass gate)
+     - 2 um
+     - 1 um
+     - 1 um and 0.5 um
+   * - Buffer of each phase
+     - 0.3 um + w/18
+     - 0.15 um + w/36
+     - none
+   * - Gate driver
+     - 0.5 um + w/4
+     - 0.15 um + w/24, 0.13 um long
+     - 0.5 um + w/6 and 0.15 um + w/96, 1 um long
+
+The split stage keeps one size, so every flip-flop output sees the same load (about 2.5 fF more than before), and at bit 7 it drives a buffer of about its own size. The on gate takes the pass gate's phase, which is the earlier one. The short pull-down starts the falling gate of bit 7 down while the rising one arrives, so its gates cross at 0.95 V at tt and 0.84 V at slow, close to those of bit 0. The common node of bit 7 dips by about 4 mV at the crossing, against 2 mV before. The switch transistors and their widths are unchanged, and the static voltages of the common nodes of bits 0 and 7 and the currents of both bits read the same as before to five digits (0.5472, 0.4846 and 0.6043 V on bit 7 at tt, slow and fast), so the bit currents, the off current and the model's block runs do not move. The gate width in front of the bit-7 switches grows from 17.9 um to 37.0 um, and its gate area from 3.3 to 4.8 um2 because the long pull-downs are gone, small beside the 10 um2 of the two switches.
+
+The project row bit_skew holds dac_skew to the budget at every corner, and the crossings configuration holds it at every crossing. The figures with the extracted array come from ``signoff sim signoff/pendith.toml dac_skew``, and the two crossings with their own transistors, supply and temperature from the same configuration with ``--corner slow --at temp=85`` and ``--corner fast --at vdd=1.08``, because the deck has no kit resistor or capacitor on its path. The crossings configuration simulates the schematic array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dac_skew, extracted array
+     - First crossings
+     - dac_skew, schematic array
+     - switch_tran
+     - Settling of bit 7, extracted
+     - Gates of bit 7 cross at
+   * - tt
+     - 0.113 ns
+     - 0.183 ns
+     -
+     - 0.102 ns
+     - 1.10 ns
+     - 0.95 V
+   * - slow
+     - 0.161 ns
+     - 0.258 ns
+     -
+     -
+     - 1.76 ns
+     - 0.84 V
+   * - fast
+     - 0.084 ns
+     - 0.142 ns
+     -
+     -
+     - 0.84 ns
+     - 1.06 V
+   * - slow_cold
+     - 0.161 ns (as slow)
+     -
+     - 0.158 ns
+     - 0.153 ns
+     -
+     -
+   * - fast_hot_low
+     - 0.117 ns
+     - 0.185 ns
+     - 0.105 ns
+     - 0.105 ns
+     - 1.12 ns
+     - 0.86 V
+   * - slow_bcs
+     - 0.160 ns
+     - 0.259 ns
+     - 0.152 ns
+     - 0.151 ns
+     - 1.67 ns
+     - 0.85 V
+   * - fast_wcs
+     - 0.117 ns (as fast_hot_low)
+     -
+     - 0.105 ns
+     - 0.105 ns
+     -
+     -
+
+switch_tran reads an off current of bit 7 of 2.7e-6 uA at tt and 3.4e-7 to 1.6e-5 uA at the crossings, as before, and its bit 7 settles to half an LSB in 0.56 ns at tt and 0.58 to 0.94 ns at the crossings (2.95 to 3.77 ns before). The skew now has 0.04 ns of margin at slow, where the stage delays still differ. Two changes in a copy gained little more: a split stage of 3 um and 1.5 um with a larger buffer stage read 0.155 ns at slow, for three times the old input load, and a larger buffer stage slowed the split stage more than it sped the driver.
+
+Attempts that did not close the skew, each at slow with the extracted array and timed at the last crossing: the split stage scaled with the width (0.34 ns), with the pull-up at w/3 as well (0.37 ns) or the long pull-down at w/48 (0.32 ns); a buffer stage with the 1 um long pull-down (0.25 ns); and that buffer stage with long pull-downs of w/24 and w/12, whose gates loaded the buffer (0.24 and 0.27 ns, with the bit-7 gates crossing as low as 0.69 V).
+
+Settling and glitch at the major carry
+--------------------------------------
+
+dac_glitch runs pendith_dac with the extracted array into the TIA, the dump follower and the filter with its rated load, with channel B at 128. Channel A steps from 127 to 128 at 200 ns and back at 1200 ns, every bit from its own kit buffer. The LSB is taken from the settled TIA output at code 255 as (vtia - vcm)/255. The settling time runs from the edge to the last time that the TIA output is more than 0.5 LSB from its final value. The glitch impulse is the area of the error against a straight step to the final value at the edge, over the first 50 ns, given both signed and as the area of its magnitude. Each run takes about 25 s of CPU (``signoff sim signoff/pendith.toml dac_glitch``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - LSB at the TIA output
+     - 0.604 mV
+     - 0.646 mV
+     - 0.558 mV
+   * - Major-carry step
+     - 1.04 LSB
+     - 1.19 LSB
+     - 1.01 LSB
+   * - Settling to 0.5 LSB, 127 to 128
+     - 20.5 ns
+     - 22.8 ns
+     - 19.0 ns
+   * - Settling to 0.5 LSB, 128 to 127
+     - 25.9 ns
+     - 23.6 ns
+     - 28.5 ns
+   * - Glitch impulse, 127 to 128, signed and magnitude
+     - -22.3 and 24.2 LSB ns
+     - -27.9 and 29.2 LSB ns
+     - -19.7 and 22.7 LSB ns
+   * - Glitch impulse, 128 to 127, signed and magnitude
+     - 26.2 and 28.4 LSB ns
+     - 25.9 and 27.4 LSB ns
+     - 29.0 and 31.3 LSB ns
+   * - Peak error, 127 to 128 and 128 to 127
+     - 3.1 and 6.6 LSB
+     - 3.3 and 7.1 LSB
+     - 3.4 and 6.8 LSB
+
+The switching itself shows as the peak within the first nanosecond. After it, the error stays near one LSB and decays over about 40 ns, which is the TIA loop's own response to the step, and it makes most of the impulse. With the switch as it was, the same deck at tt read peaks of 11.1 and 13.2 LSB, impulses of 0.3 and 44.7 LSB ns signed (29.5 and 51.7 in magnitude) and settling times of 6.9 and 36.2 ns. Its short settling time up is a chance of its larger kicks, after which the error overshot to 0.49 LSB.
