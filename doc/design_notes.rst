@@ -330,3 +330,158 @@ Tone record too short once the THD fell
 ---------------------------------------
 
 After the TIA's output stage was resized, the CI run of commit 69296a5 read -71.4 dBc on whole_tone's last period at the slow corner, and -70.4 dBc on the window 2 us earlier, so the project row tone_settled failed with 1.0 dB against its 0.5 dB. The record had been sized when the THD was near -66 dBc, where the rest of the start transient (decaying with the filter's poles, 1.9 us at slow) lay far below the harmonics. At -71 dBc the same rest is only about 15 dB below them. The record is now 4 us longer (38.4 us), which takes the transient down by about 18 dB more, and ``signoff sim signoff/pendith.toml whole_tone --corner slow`` read -71.2 dBc with a shift of 0.075 dB.
+
+Model blind to the filter buffer's distortion
+---------------------------------------------
+
+On the tone of whole_tone (its own 320 rounded codes a period, dither on) the model read a second harmonic of -82.0 dBc at the typical corner, where the transistors read -73.0 dBc. The filter alone gives -73.8 dBc of second harmonic on a clean 50 kHz sine of the tone's size, while its DC line is straight to 7 uV. The distortion is dynamic and comes from the filter's op-amp, and the model's filter was linear.
+
+The model bench now makes a fourth block run at each corner and seed, filter_tone. It drives the filter (with pendith_bias and the rated load of 10 pF and 100 kohm) with a clean sine at the tone's centre and amplitude at the TIA output, about 77 mV around 0.71 V at tt, for 60 us with a maximum step of 20 ns. The last 20 us give the complex fundamental F, second harmonic S and third harmonic T of the output, and from them c2 = S / F² and c3 = T / F³. The run adds about 0.9 s of CPU to a model run, which spends about 7 s of CPU in ngspice and Icarus.
+
+The model's filter is now a module of its own, pendith_model_filter, which runs the zero-order-hold equivalent of the fitted biquad in state form, so the slope of its output is known at every edge. Its output is
+
+.. code-block:: text
+
+   linear = FILTER_OFFSET + FILTER_GAIN y
+   x      = linear - BUFFER_CENTRE
+   s      = FILTER_GAIN SLOPE_SCALE w
+   out    = linear + BUFFER_XS x s + BUFFER_SS s² + BUFFER_XSS x s² + BUFFER_SSS s³
+
+where y is the state's output, w its slope over w0, s the slope of the output over the tone's angular frequency (SLOPE_SCALE = f0 / 50 kHz), and BUFFER_CENTRE the mean of the fitted run. On a sine the four terms put c2 F² on the second harmonic and c3 F³ on the third when
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Coefficient
+   * - BUFFER_XS (x s)
+     - 2 Im c2
+   * - BUFFER_SS (s²)
+     - -2 Re c2
+   * - BUFFER_XSS (x s²)
+     - -4 Re c3
+   * - BUFFER_SSS (s³)
+     - -4 Im c3
+
+Every term holds the slope, so a settled level sees none of them, and the static outputs of the agreement bench do not move. Terms in x² or x³ alone would have curved the static line by up to 0.03 LSB, which the filter's DC line does not show. s² has a mean of its own, so the tone's mean rises by a few microvolts.
+
+With the terms, the model reads the figures below on the nominal runs (``signoff sim signoff/pendith.toml model --corner tt,slow,fast --samples 0``). The columns without the terms come from the same fitted parameters with the four coefficients set to zero, run by hand outside the bench.
+
+.. list-table:: Dithered tone of the model bench, in dBc
+   :header-rows: 1
+
+   * - Corner
+     - Terms
+     - HD2
+     - HD3
+     - HD4
+     - HD5
+     - THD
+   * - tt
+     - with
+     - -72.3
+     - -83.0
+     - -92.9
+     - -100.4
+     - -71.9
+   * - tt
+     - without
+     - -87.5
+     - -83.0
+     - -92.9
+     - -100.3
+     - -81.3
+   * - slow
+     - with
+     - -72.0
+     - -79.3
+     - -94.9
+     - -107.2
+     - -71.2
+   * - slow
+     - without
+     - -90.9
+     - -80.5
+     - -94.9
+     - -107.2
+     - -80.0
+   * - fast
+     - with
+     - -72.4
+     - -82.7
+     - -90.7
+     - -96.3
+     - -71.9
+   * - fast
+     - without
+     - -83.5
+     - -82.3
+     - -90.7
+     - -96.3
+     - -79.4
+
+On the tone of whole_tone the model's second harmonic is now -72.3 dBc at tt (-82.1 without the terms) against -73.0 dBc on transistors, and its THD -70.1 dBc against -70.7 dBc.
+
+The project row filter_match compares the model's filter with the transistor filter on the sine held at the 16 MHz clock, as the model's filter sees it. The agreement bench feeds the same 960 levels to the model's filter and, as a PWL source with 1 ns edges, to the transistor filter through the TIA's closed-loop output impedance at tt (4.3 ohm in series with 3.5 uH beside 290 ohm, and 30 fF of wire). The figure is the largest difference of HD2 to HD5 over the harmonics that either side puts above -90 dBc, with a level taken as no lower than -160 dBc. The held steps change nothing measurable in the buffer. The transistor filter's HD2 on the held sine is within 0.01 dB of its HD2 on the clean sine at every corner.
+
+.. list-table:: Filter on the held sine (agreement bench, no mismatch)
+   :header-rows: 1
+
+   * - Corner
+     - HD2 model
+     - HD2 transistors
+     - HD3 model
+     - HD3 transistors
+     - filter_match
+   * - tt
+     - -73.78 dBc
+     - -73.80 dBc
+     - -99.15 dBc
+     - -99.34 dBc
+     - 0.020 dB
+   * - slow
+     - -73.02 dBc
+     - -73.05 dBc
+     - -93.91 dBc
+     - -94.12 dBc
+     - 0.032 dB
+   * - fast
+     - -74.66 dBc
+     - -74.67 dBc
+     - -103.60 dBc
+     - -103.56 dBc
+     - 0.013 dB
+
+A linear filter misses the recorded tt HD2 by 86 dB, and tests/test_model_sim.py checks that it fails the row. The terms carry the second and third harmonics only, so the row fails if the buffer ever puts HD4 or HD5 above -90 dBc.
+
+Dither gain after the buffer's distortion
+-----------------------------------------
+
+The buffer's second harmonic does not move with the dither, so it now sets a floor under the dithered THD near -71 to -72 dBc. On 20 seeds a corner (``signoff sim signoff/pendith.toml model``, run once by hand) the worst dithered THD is -71.1, -70.7 and -70.9 dBc at tt, slow and fast, against -77.9, -77.2 and -76.3 dBc before. The seed worst without dither is seed 3 at every corner, and it gains 8.14, 9.43 and 7.52 dB with the dither (``python3 scripts/thd_gain.py`` on the runs' values.csv), against 14.2, 15.3 and 12.4 dB before. The bar of 6 dB still holds, with 1.5 dB to spare at the fast corner. A buffer nearer -85 dBc of second harmonic would restore most of the margin.
+
+Bow row blind to the TIA's quadratic term
+-----------------------------------------
+
+The agreement bench also prints bow_lsb, the largest error of the model against the transistors at its 16 codes after the straight line through the errors at codes 127 and 383 is removed, and the project row bow holds it to 0.1 LSB. It reads 0.0032, 0.0111 and 0.0022 LSB at tt, slow and fast. The row can't see an error in the TIA's quadratic term at its present size. The recorded tt run fits 2.9 V/A², which bends the output by only about 0.02 LSB over codes 127 to 383. Halving the term moves the bow from 0.0032 to 0.0085 LSB at tt (from 0.0111 to 0.0043 at slow and from 0.0022 to 0.0157 at fast), and removing it gives 0.019 LSB. The test of a halved term in tests/test_model_agreement.py is therefore an expected failure.
+
+The agreement bench also runs the core at codes 0 and 510, outside the model comparison, and prints the offset at code 0 against 0.46 x vdd and the gain error of the step from code 0 to 510 against 510 x 0.5 uA x 1.18 kohm. offset_lsb is taken in the nominal LSB of 0.59 mV.
+
+.. list-table:: Offset and gain error (agreement bench, no mismatch)
+   :header-rows: 1
+
+   * - Corner
+     - offset_mv
+     - offset_lsb
+     - gain_error_pct
+   * - tt
+     - 1.10
+     - 1.86
+     - 2.62
+   * - slow
+     - 0.79
+     - 1.34
+     - 9.98
+   * - fast
+     - 1.74
+     - 2.95
+     - -5.13

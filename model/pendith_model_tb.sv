@@ -88,3 +88,63 @@ module pendith_model_tb;
     end
 
 endmodule
+
+module pendith_model_filter_tb;
+
+    localparam real HALF_PERIOD = 31.25;
+
+    logic clk = 1'b0;
+    real  in;
+    real  out;
+
+    pendith_model_filter dut (
+        .clk (clk),
+        .run (1'b1),
+        .in  (in),
+        .out (out)
+    );
+
+    always #HALF_PERIOD clk = ~clk;
+
+    string stimulus_name;
+    string record_name;
+    int    stimulus;
+    int    record;
+    real   value;
+    int    clocks = 0;
+
+    initial begin
+        if (!$value$plusargs("stimulus=%s", stimulus_name) || !$value$plusargs("record=%s", record_name)) begin
+            $display("error: give +stimulus=FILE +record=FILE");
+            $fatal(1);
+        end
+        stimulus = $fopen(stimulus_name, "r");
+        if (stimulus == 0) begin
+            $display("error: cannot read %0s", stimulus_name);
+            $fatal(1);
+        end
+        record = $fopen(record_name, "w");
+        if (record == 0) begin
+            $display("error: cannot write %0s", record_name);
+            $fatal(1);
+        end
+        $fdisplay(record, "out");
+
+        // Hold one level a clock, which the next edge reads, and record the output after that edge
+        while ($fscanf(stimulus, "%f\n", value) == 1) begin
+            in = value;
+            @(posedge clk);
+            #1;
+            $fdisplay(record, "%.12e", out);
+            clocks++;
+        end
+        if (!$feof(stimulus)) begin
+            $display("error: %0s holds a line that is not a level after line %0d", stimulus_name, clocks);
+            $fatal(1);
+        end
+        $fclose(record);
+        $display("clocks = %0d", clocks);
+        $finish;
+    end
+
+endmodule

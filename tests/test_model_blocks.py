@@ -157,3 +157,77 @@ def test_environment_must_be_complete(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(blocks.BlockError):
         blocks.environment()
+
+
+def write_tone(path, terms, amplitude=0.0766, centre=0.707, stop=60e-6, start=39e-6, header="time out"):
+    """A transient record of the filter's output on a sine that carries the buffer's terms, on uneven steps."""
+    steps = 1 + 0.5 * np.sin(np.arange(3000) * 1.7)
+    time = start + (stop - start) * np.concatenate([[0], np.cumsum(steps)]) / np.sum(steps)
+    angle = 2 * np.pi * blocks.TONE_HZ * time + 0.3
+    level = amplitude * np.cos(angle)
+    slope = -amplitude * np.sin(angle)
+    out = centre + level + (terms["xs"] * level * slope + terms["ss"] * slope**2
+                            + terms["xss"] * level * slope**2 + terms["sss"] * slope**3)
+    lines = [f" {header}"] + [f" {moment:.12e} {value:.12e}" for moment, value in zip(time, out)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_buffer_fit_gives_its_terms_and_levels(tmp_path):
+    print("fitting the buffer's terms from a record that carries a -74 dBc second harmonic")
+    terms = {"xs": 5.0e-3, "ss": -2.0e-3, "xss": 6e-3, "sss": 5e-3}
+    fitted = blocks.fit_buffer(write_tone(tmp_path / "filter_tone.txt", terms), 0.0766)
+    for name, unit in (("xs", "v"), ("ss", "v"), ("xss", "v2"), ("sss", "v2")):
+        assert fitted[f"buffer_{name}_per_{unit}"] == pytest.approx(terms[name], rel=0.01)
+    expected = 20 * np.log10(0.0766 * abs(2.0e-3 + 5.0e-3j) / 2)
+    assert fitted["buffer_hd2_db"] == pytest.approx(expected, abs=0.05)
+    assert -76 < fitted["buffer_hd2_db"] < -72
+    # The slope's square has a mean of its own, a^2 / 2
+    assert fitted["buffer_centre_v"] == pytest.approx(0.707 - 2.0e-3 * 0.0766**2 / 2, abs=1e-8)
+
+
+def test_clean_buffer_gives_no_terms(tmp_path):
+    fitted = blocks.fit_buffer(write_tone(tmp_path / "filter_tone.txt", dict.fromkeys(("xs", "ss", "xss", "sss"), 0.0)), 0.0766)
+    assert fitted["buffer_hd2_db"] < -150
+    assert abs(fitted["buffer_xs_per_v"]) < 1e-6
+
+
+def test_buffer_with_a_large_harmonic_fails(tmp_path):
+    path = write_tone(tmp_path / "filter_tone.txt", {"xs": 1.0, "ss": 0.0, "xss": 0.0, "sss": 0.0})
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_buffer(path, 0.0766)
+
+
+def test_buffer_tone_of_the_wrong_size_fails(tmp_path):
+    path = write_tone(tmp_path / "filter_tone.txt", dict.fromkeys(("xs", "ss", "xss", "sss"), 0.0))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_buffer(path, 2 * 0.0766)
+
+
+@pytest.mark.parametrize("kind", ["short", "header", "garbled", "absent"])
+def test_bad_buffer_record_fails(tmp_path, kind):
+    zero = dict.fromkeys(("xs", "ss", "xss", "sss"), 0.0)
+    path = tmp_path / "filter_tone.txt"
+    if kind == "short":
+        write_tone(path, zero, start=45e-6)
+    elif kind == "header":
+        write_tone(path, zero, header="time v(out)")
+    elif kind == "garbled":
+        write_tone(path, zero)
+        path.write_text(path.read_text().replace("e-05", "e-0x", 1))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_buffer(path, 0.0766)
+
+
+def test_tone_drive_sits_at_the_tone_centre():
+    plain = [2**bit * 0.5e-6 for bit in range(8)]
+    values = parameters_of(plain, plain)
+    centre, amplitude = blocks.tone_drive(values)
+    assert centre == pytest.approx(0.552 + 1180 * (1e-9 + 255.5 * 0.5e-6), abs=1e-12)
+    assert amplitude == pytest.approx(126.75 * 1180 * 0.5e-6, rel=1e-12)
+
+
+def test_buffer_deck_takes_its_tone():
+    times = blocks.tone_times()
+    assert float(times["STOP"]) == pytest.approx(60e-6)
+    assert float(times["STOP"]) - float(times["START"]) > 1 / blocks.TONE_HZ

@@ -86,36 +86,92 @@ def test_high_pass_fails():
 
 
 def test_discrete_filter_has_unit_dc_gain():
-    b1, b2, a1, a2 = fits.step_invariant(145e3, 0.72, CLOCK)
-    assert (b1 + b2) / (1 + a1 + a2) == pytest.approx(1, abs=1e-10)
+    transition, hold = fits.hold_equivalent(145e3, 0.72, CLOCK)
+    settled = np.linalg.solve(np.eye(2) - transition, hold)
+    assert settled[0] == pytest.approx(1, abs=1e-10)
+    assert settled[1] == pytest.approx(0, abs=1e-10)
 
 
 @pytest.mark.parametrize("f0, q", [(145e3, 0.72), (120e3, 0.9), (185e3, 0.6)])
 def test_discrete_step_matches_the_analog_step(f0, q):
     print(f"comparing the discrete step with the analog one at {f0 / 1e3:g} kHz, Q {q}")
-    coefficients = fits.step_invariant(f0, q, CLOCK)
-    steps = fits.discrete_response(coefficients, np.ones(400))
-    expected = analog_step(np.arange(400) / CLOCK, f0, q)
-    assert np.max(np.abs(steps - expected)) < 1e-10
-    assert steps[0] == 0
+    states = fits.discrete_response(*fits.hold_equivalent(f0, q, CLOCK), np.ones(400))
+    time = np.arange(400) / CLOCK
+    expected = analog_step(time, f0, q)
+    assert np.max(np.abs(states[:, 0] - expected)) < 1e-10
+    assert states[0, 0] == 0
+
+    # The second state is the slope over w0, (w0 / wd) exp(-sigma t) sin(wd t) for a step
+    omega = 2 * math.pi * f0
+    ringing = omega * math.sqrt(1 - 1 / (4 * q * q))
+    slope = omega / ringing * np.exp(-omega / (2 * q) * time) * np.sin(ringing * time)
+    assert np.max(np.abs(states[:, 1] - slope)) < 1e-10
 
 
 def test_discrete_poles_follow_the_analog_poles():
     f0, q = 150e3, 0.707
-    _, _, a1, a2 = fits.step_invariant(f0, q, CLOCK)
+    transition, _ = fits.hold_equivalent(f0, q, CLOCK)
     omega = 2 * math.pi * f0
-    poles = np.roots([1, omega / q, omega**2])
-    expected = np.exp(poles / CLOCK)
-    assert a1 == pytest.approx(-np.sum(expected).real, rel=1e-12)
-    assert a2 == pytest.approx(np.prod(expected).real, rel=1e-12)
+    expected = np.exp(np.roots([1, omega / q, omega**2]) / CLOCK)
+    assert np.trace(transition) == pytest.approx(np.sum(expected).real, rel=1e-12)
+    assert np.linalg.det(transition) == pytest.approx(np.prod(expected).real, rel=1e-12)
 
 
 def test_discrete_filter_holds_a_level_from_rest():
-    coefficients = fits.step_invariant(145e3, 0.72, CLOCK)
-    assert np.allclose(fits.discrete_response(coefficients, np.full(50, 0.7), start=0.7), 0.7, atol=1e-12)
+    states = fits.discrete_response(*fits.hold_equivalent(145e3, 0.72, CLOCK), np.full(50, 0.7), start=0.7)
+    assert np.allclose(states[:, 0], 0.7, atol=1e-12)
+    assert np.allclose(states[:, 1], 0, atol=1e-12)
 
 
 @pytest.mark.parametrize("f0, q, clock", [(0, 0.7, CLOCK), (150e3, 0, CLOCK), (150e3, 0.7, 0)])
 def test_no_discrete_filter_without_positive_values(f0, q, clock):
     with pytest.raises(fits.FitError):
-        fits.step_invariant(f0, q, clock)
+        fits.hold_equivalent(f0, q, clock)
+
+
+def sine_with_terms(terms, amplitude=0.075, phase=0.4, points=1600, centre=0.7):
+    """One period of a sine through the buffer's terms, with x and s taken from the sine itself."""
+    angle = 2 * math.pi * np.arange(points) / points
+    level = amplitude * np.cos(angle + phase)
+    slope = -amplitude * np.sin(angle + phase)
+    return centre + level + (terms["xs"] * level * slope + terms["ss"] * slope**2
+                             + terms["xss"] * level * slope**2 + terms["sss"] * slope**3)
+
+
+@pytest.mark.parametrize("terms", [{"xs": 4e-3, "ss": 0, "xss": 0, "sss": 0},
+                                   {"xs": 0, "ss": -3e-3, "xss": 0, "sss": 0},
+                                   {"xs": 1e-3, "ss": 2e-3, "xss": 0.05, "sss": -0.02}],
+                         ids=["level_slope", "slope_squared", "all"])
+def test_buffer_terms_come_back_from_their_harmonics(terms):
+    print(f"fitting the buffer's terms {terms} from a sine that carries them")
+    fundamental, second, third = fits.phasors(sine_with_terms(terms), 3)
+    fitted = fits.buffer_terms(fundamental, second, third)
+    for name, value in terms.items():
+        assert fitted[name] == pytest.approx(value, rel=2e-3, abs=1e-8)
+
+
+def test_buffer_term_sign_follows_the_harmonic():
+    # A second harmonic that peaks where the sine peaks is -ss s^2 (s is zero at the peak)
+    angle = 2 * math.pi * np.arange(1000) / 1000
+    wave = 0.075 * np.cos(angle) + 0.075e-3 * np.cos(2 * angle)
+    fitted = fits.buffer_terms(*fits.phasors(wave, 3))
+    assert fitted["ss"] == pytest.approx(-2 * 0.075e-3 / 0.075**2, rel=1e-9)
+    assert fitted["xs"] == pytest.approx(0, abs=1e-9)
+
+
+def test_phasor_gives_amplitude_and_phase():
+    angle = 2 * math.pi * np.arange(64) / 64
+    fundamental, second = fits.phasors(0.3 + 0.075 * np.cos(angle + 0.4) + 1e-3 * np.cos(2 * angle - 1.0), 2)
+    assert fundamental == pytest.approx(0.075 * np.exp(0.4j), rel=1e-12)
+    assert second == pytest.approx(1e-3 * np.exp(-1.0j), rel=1e-12)
+
+
+@pytest.mark.parametrize("samples", [np.ones(6), np.array([0.1, math.nan] * 20)], ids=["short", "not_finite"])
+def test_phasors_refuse_bad_samples(samples):
+    with pytest.raises(fits.FitError):
+        fits.phasors(samples, 3)
+
+
+def test_buffer_terms_need_a_fundamental():
+    with pytest.raises(fits.FitError):
+        fits.buffer_terms(0j, 1e-5 + 0j, 1e-6 + 0j)

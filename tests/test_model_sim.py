@@ -1,5 +1,7 @@
 """Real-number model tests in Icarus"""
 
+import json
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -15,17 +17,41 @@ import records  # noqa: E402
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 UNIT = 0.5e-6
+FILTER_MATCH_LIMIT = 2.0
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def parameters(heavy=None, c2=2.0e4):
+def filter_values(terms=None, f0=145e3, q=0.72):
+    """Filter of a made-up corner, with the buffer's terms given or zero."""
+    transition, hold = fits.hold_equivalent(f0, q, records.CLOCK)
+    values = {"filter_gain": 1.0015, "filter_offset_v": -0.2e-3, "filter_f0_hz": f0, "filter_q": q,
+              "filter_t11": transition[0, 0], "filter_t12": transition[0, 1], "filter_t21": transition[1, 0],
+              "filter_t22": transition[1, 1], "filter_h1": hold[0], "filter_h2": hold[1],
+              "slope_scale": f0 / blocks.TONE_HZ, "buffer_centre_v": 0.7}
+    terms = terms or {}
+    for name, unit in (("xs", "v"), ("ss", "v"), ("xss", "v2"), ("sss", "v2")):
+        values[f"buffer_{name}_per_{unit}"] = terms.get(name, 0.0)
+    return values
+
+
+def parameters(heavy=None, c2=2.0e4, terms=None):
     """Fitted values of a made-up corner, with one bit given 1 % more current."""
-    values = {"current_off_a": 2e-9, "tia_c0_v": 0.552, "tia_c1_ohm": 1180.0, "tia_c2_ohm_per_a": c2,
-              "filter_gain": 1.0015, "filter_offset_v": -0.2e-3, "filter_f0_hz": 145e3, "filter_q": 0.72}
+    values = {"current_off_a": 2e-9, "tia_c0_v": 0.552, "tia_c1_ohm": 1180.0, "tia_c2_ohm_per_a": c2}
     for channel in "ab":
         for bit in range(8):
             values[f"bit_{channel}{bit}_a"] = 2**bit * UNIT * (1.01 if heavy == f"{channel}{bit}" else 1)
-    values["filter_coefficients"] = fits.step_invariant(145e3, 0.72, records.CLOCK)
+    values.update(filter_values(terms))
     return values
+
+
+def build_filter(folder, values):
+    print(f"compiling the model's filter in {folder}")
+    blocks.write_parameters(values, folder, "test parameters")
+    return records.compile_model(folder, records.FILTER_TOP)
+
+
+def held_levels(values):
+    return records.held_sine(blocks.TONE_PERIODS, values["drive_centre_v"], values["drive_amplitude_v"])
 
 
 def build(folder, values):
@@ -56,7 +82,8 @@ def test_step_follows_the_discrete_filter(tmp_path):
     normalised = (table["out"] - low) / (high - low)
 
     # The code register and the channel registers delay the step by one clock ahead of the hold.
-    expected = fits.discrete_response(values["filter_coefficients"], np.ones(299))
+    transition, hold = fits.hold_equivalent(values["filter_f0_hz"], values["filter_q"], records.CLOCK)
+    expected = fits.discrete_response(transition, hold, np.ones(299))[:, 0]
     assert np.max(np.abs(normalised[:101])) < 1e-9
     assert np.max(np.abs(normalised[101:] - expected)) < 1e-9
 
@@ -88,3 +115,80 @@ def test_overrange_is_counted(tmp_path):
 def test_missing_parameters_fail(tmp_path):
     with pytest.raises(records.RecordError):
         records.compile_model(tmp_path)
+
+
+def test_settled_codes_see_no_buffer_terms(tmp_path):
+    values = parameters(terms={"xs": 0.5, "ss": -0.5, "xss": 5.0, "sss": 5.0})
+    image = build(tmp_path, values)
+    codes = [127, 383, 200]
+    table, _ = records.simulate(image, np.repeat(codes, 600), "codes", False)
+    expected = [blocks.static_output(values, code) for code in codes]
+    assert np.max(np.abs(table["out"][599::600] - expected)) < 1e-9
+
+
+def test_filter_alone_follows_the_discrete_filter(tmp_path):
+    values = parameters()
+    image = build_filter(tmp_path, values)
+    levels = 0.7 + 0.05 * np.sin(np.arange(400) * 0.05) + 0.01 * (np.arange(400) % 7 == 0)
+    out = records.simulate_filter(image, levels, "levels")
+
+    # The first edge starts the filter at rest at the first level, and each record follows the edge that read its level.
+    transition, hold = fits.hold_equivalent(values["filter_f0_hz"], values["filter_q"], records.CLOCK)
+    states = fits.discrete_response(transition, hold, np.append(levels, 0.0), start=levels[0])
+    expected = values["filter_offset_v"] + values["filter_gain"] * states[1:, 0]
+    assert np.max(np.abs(out - expected)) < 1e-10
+
+
+@pytest.mark.parametrize("second, third", [(2.7e-3 * np.exp(1.18j), 1e-2 * np.exp(-2.4j)),
+                                           (-2.7e-3 * np.exp(1.18j), 0j)], ids=["fitted", "second_inverted"])
+def test_filter_puts_the_fitted_harmonics_on_a_held_sine(tmp_path, second, third):
+    print(f"running the model's filter with c2 = {second:.3g} and c3 = {third:.3g} per volt")
+    # Terms that put c2 F^2 on the second harmonic and c3 F^3 on the third
+    terms = {"xs": 2 * second.imag, "ss": -2 * second.real, "xss": -4 * third.real, "sss": -4 * third.imag}
+    values = parameters(terms=terms)
+    values["buffer_centre_v"] = 0.75
+    image = build_filter(tmp_path, values)
+    out = records.simulate_filter(image, records.held_sine(3, 0.75, 0.075), "held")
+    fundamental, measured_second, measured_third = fits.phasors(out[-records.TONE_CLOCKS:], 3)
+    assert measured_second / fundamental**2 == pytest.approx(second, rel=0.01)
+    if third:
+        assert measured_third / fundamental**3 == pytest.approx(third, rel=0.01)
+    else:
+        assert abs(measured_third / fundamental**3) < 1e-6
+
+
+def recorded_filter(terms):
+    case = json.loads((CASES / "model_filter_tt.json").read_text())
+    values = parameters(terms=terms)
+    transition, hold = fits.hold_equivalent(case["filter_f0_hz"], case["filter_q"], records.CLOCK)
+    values.update({key: case[key] for key in ("filter_gain", "filter_offset_v", "filter_f0_hz", "filter_q", "buffer_centre_v")})
+    values.update({"filter_t11": transition[0, 0], "filter_t12": transition[0, 1], "filter_t21": transition[1, 0],
+                   "filter_t22": transition[1, 1], "filter_h1": hold[0], "filter_h2": hold[1],
+                   "slope_scale": case["filter_f0_hz"] / blocks.TONE_HZ,
+                   "drive_centre_v": case["drive_centre_v"], "drive_amplitude_v": case["drive_amplitude_v"]})
+    transistors = {int(order): level for order, level in case["held_transistors_dbc"].items()}
+    return case, values, transistors
+
+
+def match_on_recorded_filter(folder, terms):
+    _, values, transistors = recorded_filter(terms)
+    image = build_filter(folder, values)
+    out = records.simulate_filter(image, held_levels(values), "held")
+    figures = records.periodic_thd(out[-records.TONE_CLOCKS:], 1)
+    model = {order: figures[f"hd{order}_db"] for order in transistors}
+    print(f"model filter {model}, transistors {transistors}")
+    return records.filter_match(model, transistors)
+
+
+def test_fitted_buffer_meets_filter_match_on_recorded_figures(tmp_path):
+    case, _, _ = recorded_filter(None)
+    clean = [complex(*case[f"clean_{name}_v"]) for name in ("fundamental", "second", "third")]
+    match, _ = match_on_recorded_filter(tmp_path, fits.buffer_terms(*clean))
+    assert match < FILTER_MATCH_LIMIT / 4
+
+
+def test_linear_filter_fails_filter_match_on_recorded_figures(tmp_path):
+    match, order = match_on_recorded_filter(tmp_path, None)
+    print(f"a linear filter misses harmonic {order} by {match:.1f} dB")
+    assert match > FILTER_MATCH_LIMIT
+    assert order == 2

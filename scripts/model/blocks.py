@@ -12,7 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import inl  # noqa: E402
+import spectrum  # noqa: E402
 import fits  # noqa: E402
+import records  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -34,6 +36,17 @@ FILTER_STEPS = [0.0, 0.15, 0.30]
 # buffer's own poles add phase (8 degrees at 1 MHz at tt), which a biquad can't follow.
 FILTER_FIT_STOP = 300e3
 CLOCK = 16e6
+
+# Run the buffer's tone for two periods of settling and one to measure. The filter's
+# start transient decays with 1.9 us at the slow corner, so 40 us leave nothing of it.
+TONE_HZ = CLOCK / records.TONE_CLOCKS
+TONE_PERIODS = 3
+TONE_STEP = 20e-9
+TONE_POINTS = 1600
+
+# The buffer's terms hold small distortion only, since they act on the linear output.
+BUFFER_LIMIT_DB = -40
+BUFFER_GAIN_SPREAD = 0.1
 
 # Fit bounds in volts: 0.03 LSB (of 0.59 mV) for the TIA, 0.1 LSB for the filter's DC line
 TIA_FIT_LIMIT = 18e-6
@@ -235,6 +248,50 @@ def fit_filter(dc_path, ac_path):
             "filter_q": q, "filter_ac_fit_pct": error * 100}
 
 
+def tone_drive(parameters):
+    """Centre and amplitude at the TIA output of the model's tone, from the fitted bit currents and TIA."""
+    low = static_vtia(parameters, records.LOWEST_CODE)
+    lsb = (static_vtia(parameters, records.HIGHEST_CODE) - low) / (records.HIGHEST_CODE - records.LOWEST_CODE)
+    return low + (records.MIDSCALE - records.LOWEST_CODE) * lsb, records.AMPLITUDE * lsb
+
+
+def tone_window(path):
+    """The last whole tone period of a transient record of the filter's output, on a uniform grid."""
+    table = read_table(path, ["time", "out"])
+    try:
+        _, samples = spectrum.last_window(table["time"], table["out"], 1 / TONE_HZ, TONE_POINTS)
+    except spectrum.MeasureError as error:
+        raise BlockError(f"{path}: {error}") from None
+    return samples
+
+
+def tone_times():
+    stop = TONE_PERIODS / TONE_HZ
+    return {"STEP": f"{TONE_STEP:.6g}", "STOP": f"{stop:.6g}", "START": f"{stop - 1.05 / TONE_HZ:.6g}"}
+
+
+def fit_buffer(path, amplitude):
+    """The buffer's dynamic distortion from the filter's output on a clean sine of this amplitude."""
+    samples = tone_window(path)
+    try:
+        fundamental, second, third = fits.phasors(samples, 3)
+        terms = fits.buffer_terms(fundamental, second, third)
+    except fits.FitError as error:
+        raise BlockError(f"{path}: {error}") from None
+    if abs(abs(fundamental) / amplitude - 1) > BUFFER_GAIN_SPREAD:
+        raise BlockError(f"{path}: the filter passes {abs(fundamental) * 1e3:.4g} mV of a {amplitude * 1e3:.4g} mV sine")
+    levels = {order: 20 * math.log10(max(abs(value), 1e-30) / abs(fundamental))
+              for order, value in ((2, second), (3, third))}
+    for order, level in levels.items():
+        if level > BUFFER_LIMIT_DB:
+            raise BlockError(f"{path}: harmonic {order} of the buffer's tone is {level:.1f} dBc, too large for its terms")
+    return {"buffer_centre_v": float(np.mean(samples)), "buffer_xs_per_v": terms["xs"], "buffer_ss_per_v": terms["ss"],
+            "buffer_xss_per_v2": terms["xss"], "buffer_sss_per_v2": terms["sss"],
+            "buffer_hd2_db": levels[2], "buffer_hd3_db": levels[3],
+            "buffer_hd2_deg": math.degrees(np.angle(second / fundamental**2)),
+            "buffer_hd3_deg": math.degrees(np.angle(third / fundamental**3))}
+
+
 def block_runs(run):
     """Run the TIA, the bit currents and the filter at this corner and seed, and fit the model to them."""
     folder = run["folder"]
@@ -263,9 +320,20 @@ def block_runs(run):
     parameters.update({f"bit_{name}_a": value for name, value in bits.items()})
     parameters["iu_ua"] = sum(bits.values()) / (2 * (2**inl.BITS - 1)) * 1e6
     try:
-        parameters["filter_coefficients"] = fits.step_invariant(parameters["filter_f0_hz"], parameters["filter_q"], CLOCK)
+        transition, hold = fits.hold_equivalent(parameters["filter_f0_hz"], parameters["filter_q"], CLOCK)
     except fits.FitError as error:
         raise BlockError(str(error)) from None
+    parameters.update({"filter_t11": transition[0, 0], "filter_t12": transition[0, 1], "filter_t21": transition[1, 0],
+                       "filter_t22": transition[1, 1], "filter_h1": hold[0], "filter_h2": hold[1],
+                       "slope_scale": parameters["filter_f0_hz"] / TONE_HZ})
+
+    # Fit the buffer's dynamic distortion on a clean sine of the tone's centre and amplitude
+    centre, amplitude = tone_drive(parameters)
+    print(f"block run 4: filter tone of {amplitude * 1e3:.2f} mV around {centre:.4f} V")
+    ngspice(write_deck("filter_tone.sp", folder, run,
+                       {"LEVELS": levels, "CENTRE": f"{centre:.9g}", "AMPLITUDE": f"{amplitude:.9g}",
+                        "FREQUENCY": f"{TONE_HZ:.9g}", "PHASE": f"{math.degrees(records.PHASE):.9g}", **tone_times()}))
+    parameters.update(fit_buffer(folder / "filter_tone.txt", amplitude))
     return parameters
 
 
@@ -274,8 +342,8 @@ def split(code):
     return (code + 1) // 2, code // 2
 
 
-def static_output(parameters, code):
-    """Settled model output at a code with dither off, from the same equations as the SystemVerilog model."""
+def static_vtia(parameters, code):
+    """Model TIA output at a code with dither off, from the same equations as the SystemVerilog model."""
     a, b = split(code)
     current = parameters["current_off_a"]
     for bit in range(inl.BITS):
@@ -283,34 +351,36 @@ def static_output(parameters, code):
             current += parameters[f"bit_a{bit}_a"]
         if b >> bit & 1:
             current += parameters[f"bit_b{bit}_a"]
-    vtia = parameters["tia_c0_v"] + parameters["tia_c1_ohm"] * current + parameters["tia_c2_ohm_per_a"] * current**2
-    return parameters["filter_offset_v"] + parameters["filter_gain"] * vtia
+    return parameters["tia_c0_v"] + parameters["tia_c1_ohm"] * current + parameters["tia_c2_ohm_per_a"] * current**2
+
+
+def static_output(parameters, code):
+    """Settled model output at a code with dither off. The buffer's terms vanish on a settled level."""
+    return parameters["filter_offset_v"] + parameters["filter_gain"] * static_vtia(parameters, code)
 
 
 def write_parameters(parameters, folder, title):
-    """The SystemVerilog include that hands the fitted values to the model, and a plain list of them."""
-    b1, b2, a1, a2 = parameters["filter_coefficients"]
+    """The SystemVerilog includes that hand the fitted values to the model, and a plain list of them."""
     lines = [f"// {title}",
              f"localparam real CURRENT_OFF = {parameters['current_off_a']:.12e};",
              f"localparam real TIA_C0 = {parameters['tia_c0_v']:.12e};",
              f"localparam real TIA_C1 = {parameters['tia_c1_ohm']:.12e};",
-             f"localparam real TIA_C2 = {parameters['tia_c2_ohm_per_a']:.12e};",
-             f"localparam real FILTER_GAIN = {parameters['filter_gain']:.12e};",
-             f"localparam real FILTER_OFFSET = {parameters['filter_offset_v']:.12e};",
-             f"localparam real FILTER_B1 = {b1:.15e};",
-             f"localparam real FILTER_B2 = {b2:.15e};",
-             f"localparam real FILTER_A1 = {a1:.15e};",
-             f"localparam real FILTER_A2 = {a2:.15e};"]
+             f"localparam real TIA_C2 = {parameters['tia_c2_ohm_per_a']:.12e};"]
     for channel in "ab":
         values = ", ".join(f"{parameters[f'bit_{channel}{bit}_a']:.12e}" for bit in range(inl.BITS))
         lines.append(f"real bit_current_{channel} [8] = '{{{values}}};")
     (folder / "pendith_model_params.svh").write_text("\n".join(lines) + "\n")
 
+    names = {"FILTER_GAIN": "filter_gain", "FILTER_OFFSET": "filter_offset_v",
+             "FILTER_T11": "filter_t11", "FILTER_T12": "filter_t12", "FILTER_T21": "filter_t21",
+             "FILTER_T22": "filter_t22", "FILTER_H1": "filter_h1", "FILTER_H2": "filter_h2",
+             "SLOPE_SCALE": "slope_scale", "BUFFER_CENTRE": "buffer_centre_v",
+             "BUFFER_XS": "buffer_xs_per_v", "BUFFER_SS": "buffer_ss_per_v",
+             "BUFFER_XSS": "buffer_xss_per_v2", "BUFFER_SSS": "buffer_sss_per_v2"}
+    lines = [f"// {title}"] + [f"localparam real {name} = {parameters[key]:.15e};" for name, key in names.items()]
+    (folder / "pendith_model_filter_params.svh").write_text("\n".join(lines) + "\n")
+
     with open(folder / "model_parameters.txt", "w") as stream:
         stream.write(f"# {title}\n")
         for name, value in parameters.items():
-            if name == "filter_coefficients":
-                for label, number in zip(("b1", "b2", "a1", "a2"), value):
-                    stream.write(f"filter_{label} {number:.15e}\n")
-            else:
-                stream.write(f"{name} {value:.12e}\n")
+            stream.write(f"{name} {value:.12e}\n")

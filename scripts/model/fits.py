@@ -87,38 +87,56 @@ def _expm(matrix):
     return result
 
 
-def step_invariant(f0, q, clock):
-    """Coefficients b1, b2, a1, a2 of the zero-order-hold equivalent of w0^2 / (s^2 + s w0 / Q + w0^2) at the clock.
+def hold_equivalent(f0, q, clock):
+    """Transition and hold of the zero-order-hold equivalent of w0^2 / (s^2 + s w0 / Q + w0^2) at the clock.
 
-    The discrete filter is y[n] = b1 u[n-1] + b2 u[n-2] - a1 y[n-1] - a2 y[n-2].
+    The state is the output y and its slope over w0, and x[n] = transition x[n-1] + hold u[n-1].
     """
     if not (f0 > 0 and q > 0 and clock > 0):
         raise FitError(f"no discrete filter for f0 {f0:.4g} Hz, Q {q:.4g} and clock {clock:.4g} Hz")
     omega = 2 * math.pi * f0
     period = 1 / clock
 
-    # Discretise x' = A x + B u, y = x1, with x2 = x1' / w0, which keeps A near w0 in size
+    # Scale the slope by w0, which keeps the state matrix near w0 in size
     state = omega * np.array([[0.0, 1.0], [-1.0, -1.0 / q]])
     drive = np.array([0.0, omega])
     transition = _expm(state * period)
     hold = np.linalg.solve(state, (transition - np.eye(2)) @ drive)
-
-    # Read the transfer C adj(zI - Phi) Gamma / det(zI - Phi)
-    a1 = -np.trace(transition)
-    a2 = np.linalg.det(transition)
-    b1 = hold[0]
-    b2 = transition[0, 1] * hold[1] - transition[1, 1] * hold[0]
-    return float(b1), float(b2), float(a1), float(a2)
+    return transition, hold
 
 
-def discrete_response(coefficients, inputs, start=0.0):
-    """Run the discrete filter over a sequence, from rest at the level start."""
-    b1, b2, a1, a2 = coefficients
-    u1 = u2 = y1 = y2 = start
-    outputs = []
+def discrete_response(transition, hold, inputs, start=0.0):
+    """Output and slope over w0 of the discrete filter over a sequence, from rest at the level start."""
+    state = np.array([start, 0.0])
+    states = []
     for value in inputs:
-        y = b1 * u1 + b2 * u2 - a1 * y1 - a2 * y2
-        outputs.append(y)
-        u2, u1 = u1, value
-        y2, y1 = y1, y
-    return np.array(outputs)
+        states.append(state)
+        state = transition @ state + hold * value
+    return np.array(states)
+
+
+def phasors(samples, count):
+    """Complex amplitudes of harmonics 1 to count of one whole period, so a cos(k t + p) gives a e^(jp)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 2 * count + 2:
+        raise FitError(f"{len(samples)} samples can't carry {count} harmonics")
+    if not np.all(np.isfinite(samples)):
+        raise FitError("a sample is not finite")
+    return np.fft.rfft(samples)[1:count + 1] / len(samples) * 2
+
+
+def buffer_terms(fundamental, second, third):
+    """Coefficients of the buffer's dynamic distortion from its complex harmonics on a sine.
+
+    With x the output's distance from its centre and s its slope over the tone's angular
+    frequency, the terms xs x s + ss s^2 + xss x s^2 + sss s^3 put c2 F^2 on the second
+    harmonic and c3 F^3 on the third, where c2 = (-ss + j xs) / 2 and c3 = -(xss + j sss) / 4.
+    """
+    if not (np.isfinite(fundamental) and abs(fundamental) > 0):
+        raise FitError("the buffer's tone has no fundamental")
+    if not (np.isfinite(second) and np.isfinite(third)):
+        raise FitError("a harmonic of the buffer's tone is not finite")
+    second_ratio = second / fundamental**2
+    third_ratio = third / fundamental**3
+    return {"xs": 2 * second_ratio.imag, "ss": -2 * second_ratio.real,
+            "xss": -4 * third_ratio.real, "sss": -4 * third_ratio.imag}

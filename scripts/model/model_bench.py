@@ -81,6 +81,11 @@ def main():
     print(f"filter_q = {parameters['filter_q']:.5f}")
     print(f"filter_ac_fit_pct = {parameters['filter_ac_fit_pct']:.4g}")
     print(f"iu_ua = {parameters['iu_ua']:.6f}")
+    print(f"buffer_hd2_db = {parameters['buffer_hd2_db']:.3f}")
+    print(f"buffer_hd2_deg = {parameters['buffer_hd2_deg']:.2f}")
+    print(f"buffer_hd3_db = {parameters['buffer_hd3_db']:.3f}")
+    print(f"buffer_hd3_deg = {parameters['buffer_hd3_deg']:.2f}")
+    print(f"buffer_centre_mv = {parameters['buffer_centre_v'] * 1e3:.4f}")
     return 0
 
 

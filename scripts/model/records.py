@@ -13,6 +13,9 @@ import spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / "pendith_logic.sv", ROOT / "model" / "pendith_model.sv", ROOT / "model" / "pendith_model_tb.sv"]
+PARAMETER_FILES = ["pendith_model_params.svh", "pendith_model_filter_params.svh"]
+MODEL_TOP = "pendith_model_tb"
+FILTER_TOP = "pendith_model_filter_tb"
 
 CLOCK = 16e6
 TONE_CLOCKS = 320
@@ -30,6 +33,16 @@ AMPLITUDE = 126.75
 PHASE = 0.1
 
 SPECTRUM_STOP = 2e6
+
+# Count a harmonic in the filter's comparison once either side puts it above -90 dBc. A level
+# is taken as no lower than -160 dBc, so a filter with no distortion still gives a finite figure.
+COUNTED_DB = -90
+FLOOR_DB = -160
+
+# Nominal output step of one code, 0.5 uA through 1.18 kohm, and vcm as a share of vdd
+NOMINAL_LSB = 0.5e-6 * 1180
+VCM_SHARE = 0.46
+FULL_SCALE_CODE = 510
 
 
 class RecordError(Exception):
@@ -51,19 +64,26 @@ def tone_codes(periods, amplitude=AMPLITUDE, seed=TPDF_SEED):
     return codes
 
 
+def held_sine(periods, centre, amplitude):
+    """The tone as levels, one a clock, as the filter sees it held at the clock."""
+    clock = np.arange(periods * TONE_CLOCKS)
+    return centre + amplitude * np.sin(2 * math.pi * clock / TONE_CLOCKS + PHASE)
+
+
 def write_codes(path, codes):
     path.write_text("".join(f"{int(code)}\n" for code in codes))
     return path
 
 
-def compile_model(folder):
-    """Compile the logic's RTL, the model and its testbench with the run's parameter include."""
-    if not (folder / "pendith_model_params.svh").is_file():
-        raise RecordError(f"{folder} holds no pendith_model_params.svh")
-    image = folder / "pendith_model.vvp"
-    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(image)] + [str(source) for source in SOURCES]
+def compile_model(folder, top=MODEL_TOP):
+    """Compile the logic's RTL, the model and one of its testbenches with the run's parameter includes."""
+    for name in PARAMETER_FILES:
+        if not (folder / name).is_file():
+            raise RecordError(f"{folder} holds no {name}")
+    image = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-I", str(folder), "-o", str(image)] + [str(source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    (folder / f"iverilog_{top}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RecordError(f"iverilog exited {result.returncode}: {result.stderr.strip()}")
     return image
@@ -90,8 +110,26 @@ def simulate(image, codes, name, dither):
     return table, int(figures["overrange_clocks"])
 
 
-def read_record(path):
-    names = ["out", "vtia", "current", "ovr"]
+def simulate_filter(image, levels, name):
+    """Run the model's filter alone over one input level a clock, and return its output after each edge."""
+    folder = image.parent
+    stimulus = folder / f"{name}_levels.txt"
+    stimulus.write_text("".join(f"{level:.12e}\n" for level in levels))
+    record = folder / f"{name}_record.txt"
+    result = subprocess.run(["vvp", "-n", str(image), f"+stimulus={stimulus}", f"+record={record}"],
+                            capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    print(f"ran the model's filter on {name}: {len(levels)} clocks")
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise RecordError(f"the filter run {name} failed: {result.stdout.strip()} {result.stderr.strip()}")
+    table = read_record(record, ["out"])
+    if len(table["out"]) != len(levels):
+        raise RecordError(f"the filter run {name} recorded {len(table['out'])} of {len(levels)} clocks")
+    return table["out"]
+
+
+def read_record(path, names=("out", "vtia", "current", "ovr")):
+    names = list(names)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -173,3 +211,48 @@ def worst_error(model, transistors, lsb):
     error = np.abs(model - transistors) / lsb
     index = int(np.argmax(error))
     return index, float(error[index])
+
+
+def filter_match(model, transistors, counted=COUNTED_DB, floor=FLOOR_DB):
+    """Largest difference in dB between two sets of harmonic levels in dBc, over the harmonics
+    that either puts above counted, and that harmonic's order (0 where none is counted)."""
+    orders = sorted(model)
+    if not orders or sorted(transistors) != orders:
+        raise RecordError(f"the model gives harmonics {orders} and the transistors {sorted(transistors)}")
+    levels = [(max(model[order], floor), max(transistors[order], floor)) for order in orders]
+    if not all(math.isfinite(value) for pair in levels for value in pair):
+        raise RecordError("a harmonic level is not a number")
+    worst, where = 0.0, 0
+    for order, (ours, theirs) in zip(orders, levels):
+        if max(ours, theirs) > counted and abs(ours - theirs) > worst:
+            worst, where = abs(ours - theirs), order
+    return worst, where
+
+
+def bow(codes, model, transistors, lsb):
+    """Largest error in LSB of the model against the transistors, after the straight line
+    through the errors at the first and last code is removed, and its index."""
+    codes = np.asarray(codes, dtype=float)
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if not (codes.shape == model.shape == transistors.shape and model.ndim == 1 and model.size >= 3):
+        raise RecordError("the bow needs the model and the transistors at the same three codes or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise RecordError("an output is not finite")
+    if codes[-1] == codes[0]:
+        raise RecordError("the bow needs two different end codes")
+    if not lsb > 0:
+        raise RecordError(f"the LSB is {lsb:.4g} V")
+    error = model - transistors
+    line = error[0] + (error[-1] - error[0]) * (codes - codes[0]) / (codes[-1] - codes[0])
+    return worst_error(error - line, np.zeros_like(error), lsb)
+
+
+def offset_and_gain(out_zero, out_full, vdd):
+    """Offset in volts of the output at code 0 above vcm, and the gain error in percent of the
+    step from code 0 to full scale against its nominal."""
+    if not (math.isfinite(out_zero) and math.isfinite(out_full) and vdd > 0):
+        raise RecordError(f"no offset from outputs {out_zero:.6g} and {out_full:.6g} V at {vdd:.4g} V")
+    offset = out_zero - VCM_SHARE * vdd
+    gain_error = ((out_full - out_zero) / (FULL_SCALE_CODE * NOMINAL_LSB) - 1) * 100
+    return offset, gain_error
