@@ -34,7 +34,7 @@ done
 # Print the figures, then draw the spectrum
 status=0
 wait "$sim" || status=$?
-grep -E "^(thd_db|thd_earlier_db|thd_shift_db|hd[2-5]_db|fundamental_mv) |SIGNOFF|error" "$log" || true
+grep -E "^(whole_tone |row |error)" "$log" || true
 if [ "$status" -ne 0 ]; then
     echo "tone: FAILED: signoff sim exited $status, see ${log#$root/}"
     exit "$status"

@@ -119,3 +119,10 @@ def test_record_with_a_short_line_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(records.RecordError):
         records.read_record(tmp_path / "absent.txt")
+
+
+# Give the dither gain a positive sign when the dither lowers THD, in either order of the figures
+@pytest.mark.parametrize("plain, dithered, gain", [(-60.0, -72.5, 12.5), (-72.5, -60.0, -12.5)])
+def test_dither_gain_sign(plain, dithered, gain):
+    import model_bench
+    assert model_bench.dither_gain_db(plain, dithered) == pytest.approx(gain)

@@ -14,7 +14,12 @@ import blocks  # noqa: E402
 import fits  # noqa: E402
 import records  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+# Fail rather than skip when Icarus is missing, because these tests are the model's only run
+@pytest.fixture(autouse=True)
+def require_icarus():
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
 
 UNIT = 0.5e-6
 FILTER_MATCH_LIMIT = 2.0

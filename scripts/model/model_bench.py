@@ -14,6 +14,11 @@ import records  # noqa: E402
 RESIDUAL_CLOCKS = 320
 
 
+def dither_gain_db(plain_db, dithered_db):
+    """Undithered minus dithered THD, positive when the dither lowers the distortion."""
+    return plain_db - dithered_db
+
+
 def measure(run):
     folder = run["folder"]
     parameters = blocks.block_runs(run)
@@ -45,7 +50,7 @@ def measure(run):
         # Drop the long record once its spectrum is written, because 60 runs of it would fill 150 MB
         for path in (folder / f"tone_{name}_record.txt", folder / f"tone_{name}_codes.txt"):
             path.unlink()
-    figures["thd_gain_db"] = figures["thd_plain_db"] - figures["thd_dither_db"]
+    figures["thd_gain_db"] = dither_gain_db(figures["thd_plain_db"], figures["thd_dither_db"])
 
     # Hold midscale with the dither running, and take the last dither period
     table, overranges = records.simulate(image, np.full(RESIDUAL_CLOCKS, 256), "midscale", True)
