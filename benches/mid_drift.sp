@@ -20,76 +20,44 @@ vreset reset_source 0 pwl(0 0 0.1u 0 0.101u {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 5f
 
-* Dither on, code 256
-rdither vdd dither_en 1k
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 code3 0 1k
-rcode4 code4 0 1k
-rcode5 code5 0 1k
-rcode6 code6 0 1k
-rcode7 code7 0 1k
-rcode8 vdd code8 1k
-cdither dither_en 0 5f
-ccode0 code0 0 5f
-ccode1 code1 0 5f
-ccode2 code2 0 5f
-ccode3 code3 0 5f
-ccode4 code4 0 5f
-ccode5 code5 0 5f
-ccode6 code6 0 5f
-ccode7 code7 0 5f
-ccode8 code8 0 5f
+* Logic in Icarus, the routed netlist holding code 256 with dither on
+* Sense at one threshold, because a level between in_low and in_high reads as unknown and gives the flip-flops a second clock edge.
+.model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+asense [clk rst_n] [clk_d rst_d] sense
+alogic [clk_d rst_d] [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_n_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_n_d ovr_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pendith_mid_cosim.vvp"]
 
-* Convert the inputs at half supply
-abridge_in [clk rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8]
-+ [clk_d rst_n_d dither_en_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d]
-+ bridge_in
-.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* Drive the core from kit buffers, which stand in for the flip-flop outputs.
+* The d_cosim output delay is left at its default, so every bit moves after the same delay and only the buffers shape the edges.
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+adrive [a0_d a1_d a2_d a3_d a4_d a5_d a6_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d]
++ [ad0 ad1 ad2 ad3 ad4 ad5 ad6 bd0 bd1 bd2 bd3 bd4 bd5 bd6] drive
 
-* Gate-level logic in Icarus
-* The cell models carry no delays, so the d_cosim delay stands in for the
-* flip-flops' clock to output time.
-acosim [clk_d rst_n_d dither_en_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d]
-+ [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_d ovr_d]
-+ logic_model
-.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pendith_ports_cosim.vvp"] delay=0.16n
-
-* Drive the switches like the flip-flops
-* Each bridge output goes through 2 kohm, near the output resistance of a
-* sg13g2_dfrbpq_1, so the switch input shapes the edge.
-abridge_out [a0_d a1_d a2_d a3_d a4_d a5_d a6_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d ovr_d]
-+ [a0_q a1_q a2_q a3_q a4_q a5_q a6_q b0_q b1_q b2_q b3_q b4_q b5_q b6_q ovr_q]
-+ bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
-
-* Restore bit 7 through bridges of swapped levels
+* Restore bit 7 with bridges of swapped levels
 * A dac_bridge puts out its low level at the operating point, so these two
-* start high and the core starts at the reset code, a = b = 128.
-ainvertera7 a7_d a7_n_d inverter
-ainverterb7 b7_d b7_n_d inverter
-.model inverter d_inverter rise_delay=1p fall_delay=1p
-abridge_msb [a7_n_d b7_n_d] [a7_q b7_q] bridge_inverted
-.model bridge_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
-ra0 a0_q a0 2k
-ra1 a1_q a1 2k
-ra2 a2_q a2 2k
-ra3 a3_q a3 2k
-ra4 a4_q a4 2k
-ra5 a5_q a5 2k
-ra6 a6_q a6 2k
-ra7 a7_q a7 2k
-rb0 b0_q b0 2k
-rb1 b1_q b1 2k
-rb2 b2_q b2 2k
-rb3 b3_q b3 2k
-rb4 b4_q b4 2k
-rb5 b5_q b5 2k
-rb6 b6_q b6 2k
-rb7 b7_q b7 2k
-rovr ovr_q ovr 2k
-cload_ovr ovr 0 5f
+* start high and the core's operating point is the reset code, a = b = 128.
+* Swapping the levels rather than adding an inverter keeps every bit behind
+* the same buffer, so bit 7 gains no skew.
+.model drive_inverted dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+adrive_msb [a7_n_d b7_n_d] [ad7 bd7] drive_inverted
+
+* Buffer every bit
+xbufa0 a0 ad0 vdd 0 sg13g2_buf_1
+xbufa1 a1 ad1 vdd 0 sg13g2_buf_1
+xbufa2 a2 ad2 vdd 0 sg13g2_buf_1
+xbufa3 a3 ad3 vdd 0 sg13g2_buf_1
+xbufa4 a4 ad4 vdd 0 sg13g2_buf_1
+xbufa5 a5 ad5 vdd 0 sg13g2_buf_1
+xbufa6 a6 ad6 vdd 0 sg13g2_buf_1
+xbufa7 a7 ad7 vdd 0 sg13g2_buf_1
+xbufb0 b0 bd0 vdd 0 sg13g2_buf_1
+xbufb1 b1 bd1 vdd 0 sg13g2_buf_1
+xbufb2 b2 bd2 vdd 0 sg13g2_buf_1
+xbufb3 b3 bd3 vdd 0 sg13g2_buf_1
+xbufb4 b4 bd4 vdd 0 sg13g2_buf_1
+xbufb5 b5 bd5 vdd 0 sg13g2_buf_1
+xbufb6 b6 bd6 vdd 0 sg13g2_buf_1
+xbufb7 b7 bd7 vdd 0 sg13g2_buf_1
 
 xdut a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 iref out vdd 0 pendith_core
 
