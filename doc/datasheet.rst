@@ -358,7 +358,7 @@ In one run of the same deck at the typical corner, made before the TIA's output 
 Layout
 ------
 
-Only the unit array is drawn. Its 2 x 255 units and a ring of dummies are placed on one grid with a common centroid for each bit of each channel, and the two channels alternate, so a linear gradient moves both alike. The array passes the kit's DRC deck with zero errors and matches its schematic in LVS, and every bench that contains it simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, and the logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance.
+Only the unit array is drawn. Its 2 x 255 units and a ring of dummies are placed on one grid with a common centroid for each bit of each channel, and the two channels alternate, so a linear gradient moves both alike. The array passes the kit's DRC deck with zero errors and matches its schematic in LVS. The sign-off DRC leaves out the antenna rules, and the density rules on a cell that is not a finished tile, so neither has been checked on the array. LVS allows 1 % in the size of merged parallel devices, so a project test counts the units on every bit line of the extracted netlist. Every bench that contains the array simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, and the logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance.
 
 .. image:: pendith_array.png
    :width: 60 %

@@ -16,7 +16,7 @@ The switch_tran bench shows the bit-7 switch 0.30 ns later than the bit-0 switch
 Midscale bench stops at a clock edge
 ------------------------------------
 
-whole_mid stopped at the typical corner with "timestep too small" at 4.53 us, naming the node iref. The logic on transistors alone (logic_tran) stopped the same way at 0.78 us, naming clk, so the core was not the cause. Every stop fell 0.3 to 0.7 ns into a clock edge, and the node named is only the first one that ngspice checks. Changing the integration method, reltol, gmin, itl4, rshunt, the solver or the tie cell moved the stop in time but did not remove it. With vntol = 1e-7 V and abstol = 1e-13 A, ngspice no longer accepts loosely converged steps inside the flip-flops, and logic_tran ran its whole 2.6 us. logic_tran now sets these two options in its deck, at the cost of about 13 s of CPU a clock for the logic alone. whole_mid still stopped at 1.875 us at the typical corner with them, at the start of a falling clock edge, and with vntol = 1e-8 V and abstol = 1e-14 A as well. A maximum step of 2 ns made it stop at the reset release instead. Only reltol = 1e-5 carried a 2 us run of whole_mid past that edge, at about 27 s of CPU a clock, so the whole 5.3 us (85 clocks) runs past the bench's 45 minutes at every corner. The rows residual and power stay open until the bench runs in its time.
+whole_mid stopped at the typical corner with "timestep too small" at 4.53 us, naming the node iref. The logic on transistors alone (logic_tran) stopped the same way at 0.78 us, naming clk, so the core was not the cause. Every stop fell 0.3 to 0.7 ns into a clock edge, and the node named is only the first one that ngspice checks. Changing the integration method, reltol, gmin, itl4, rshunt, the solver or the tie cell moved the stop in time but did not remove it. With vntol = 1e-7 V and abstol = 1e-13 A, ngspice no longer accepts loosely converged steps inside the flip-flops, and logic_tran ran its whole 2.6 us. logic_tran now sets these two options in its deck, at the cost of about 13 s of CPU a clock for the logic alone. whole_mid still stopped at 1.875 us at the typical corner with them, at the start of a falling clock edge, and with vntol = 1e-8 V and abstol = 1e-14 A as well. A maximum step of 2 ns made it stop at the reset release instead. Only reltol = 1e-5 carried a 2 us run of whole_mid past that edge, at about 27 s of CPU a clock, so the whole 5.3 us (85 clocks) ran past the bench's 45 minutes at every corner. The rows residual and power stayed open until the bench ran in its time, which the sections "Midscale bench stops inside a falling clock edge" and the CI time in the README describe.
 
 Clock read twice in the tone bench
 ----------------------------------
@@ -44,7 +44,7 @@ A bit that was steered to a dump node at vdd held its common node near 0.75 V, a
      - -1.02 LSB
      - 0.008 LSB
 
-The shift is not the same at every code, so it also bent the transfer: whole_tone read -56.1 dBc at the typical corner with the second harmonic at -56.5 dBc, while the static transfer of the core (operating points at nine codes from 128 to 383, run by hand outside the benches) predicts a second harmonic near -68 dBc. The fix is a follower (``pendith_dump``, a third instance of ``pendith_opamp`` with a hold capacitor on its output) that holds the dump node at vcm, so the common node sits within a few millivolts of the same voltage in both switch states (switch_tran). With it, whole_tone reads -64.3 dBc at the typical corner. The follower adds about 70 uA of supply current. Its loop margin is the row pm_dump of the project's configuration, run by dump_ac at codes 0 and 510, and the shift is the row dither_shift. With the final 5 pF hold capacitor (see below) the CI run read a worst shift of 0.068 LSB at the typical corner.
+The shift is not the same at every code, so it also bent the transfer: whole_tone read -56.1 dBc at the typical corner with the second harmonic at -56.5 dBc, while the static transfer of the core (operating points at nine codes from 128 to 383, run by hand outside the benches) predicts a second harmonic near -68 dBc. The fix is a follower (``pendith_dump``, a third instance of ``pendith_opamp`` with a hold capacitor on its output) that holds the dump node at vcm, so the common node sits within a few millivolts of the same voltage in both switch states (switch_tran). With it, whole_tone reads -64.3 dBc at the typical corner. The follower adds about 70 uA of supply current. Its loop margin is the row pm_dump of the project's configuration, run by dump_ac at codes 0 and 510, and the shift is measured by dither_charge (``make dither``, outside CI), with no row. With the final 5 pF hold capacitor (see below) the CI run read a worst shift of 0.068 LSB at the typical corner.
 
 Follower margin at code 510
 ---------------------------
@@ -83,7 +83,7 @@ whole_tone started from code 0 at its operating point and then ran the tone, and
 Unit array drawn
 ----------------
 
-The array is drawn by ``scripts/layout/array.py`` (``make layout``) as 32 x 16 units of sg13_lv_nmos (w = 1.5 um, l = 12 um) inside a ring of 100 dummies, with the two spare places drawn as dummies too. Channels A and B sit on opposite squares of a checkerboard, and every bit from bit 1 up is built from point-symmetric pairs, so its centroid is at the centre of the array. Bit 0 is half a pitch off the centre in x and y. Each bit line runs on Metal2 tracks joined by one Metal3 spine, and the gates share a vbu mesh. The array measures 487.10 x 237.88 um. signoff/pendith_array.toml signs it off on its own (DRC, LVS, capacitance extraction and the INL of its extracted bit currents over 20 seeds), and signoff/pendith.toml simulates it extracted in every bench that contains it.
+The array is drawn by ``scripts/layout/array.py`` (``make layout``) as 32 x 16 units of sg13_lv_nmos (w = 1.5 um, l = 12 um) inside a ring of 100 dummies, with the two spare places drawn as dummies too. Channels A and B sit on opposite squares of a checkerboard, and every bit from bit 1 up is built from point-symmetric pairs, so its centroid is at the centre of the array. Bit 0 is half a pitch off the centre in x and y. Each bit line runs on Metal2 tracks joined by one Metal3 spine, and the gates share a vbu mesh. The array measures 487.10 x 237.88 um. signoff/pendith_array.toml signs it off on its own (DRC, LVS, capacitance extraction and the INL of its extracted bit currents over 20 seeds). The sign-off DRC runs the kit's KLayout deck without its antenna rules, and without density rules on a cell that is not marked as a finished tile, so neither is checked on the array, and signoff/pendith.toml simulates it extracted in every bench that contains it.
 
 The first placement ran a serpentine through the half array, 16 places a row for each channel. Because 16 is a power of two, every unit of bit 4 landed in the four middle columns and bits 1 to 3 at the edges. Against a bowl-shaped gradient those bits sat up to 0.35 (bit 4) and 0.64 (bit 3) of the gradient away from the array's mean. The units now follow a Hilbert curve, which keeps every bit from bit 4 up within 0.04.
 
@@ -94,7 +94,7 @@ The first run of the array's own INL bench (array_inl) failed on all 20 seeds wi
 Bit skew through the DAC
 ------------------------
 
-dac_skew switches bit 0 and then bit 7 of pendith_dac, with the extracted array, from kit buffers, and compares the delay of each bit current. It reads 0.33 ns of skew at the typical corner, 0.46 ns at slow and 0.26 ns at fast, against a budget of 0.2 ns (0.28 ns at tt on the schematic with 20 fF wire loads). The drawn bit lines add only 0.03 to 0.05 ns. Bit 7 settles to half an LSB in 2.8 ns at tt and 3.6 ns at slow. The inverter and pass gate that split ctl in pendith_switch have a fixed size, while the stage behind them scales with the switch. Scaling them with the switch width (1 um + w/6 and 0.5 um + w/12) brought tt and fast to 0.09 and 0.06 ns in a scratch copy, but left slow at 0.45 ns, whose cause is not found. The change is not made, and the skew stays open in signoff/pending.
+dac_skew switches bit 0 and then bit 7 of pendith_dac, with the extracted array, from kit buffers, and compares the delay of each bit current. It reads 0.33 ns of skew at the typical corner, 0.46 ns at slow and 0.26 ns at fast, against a budget of 0.2 ns (0.28 ns at tt on the schematic with 20 fF wire loads). The drawn bit lines add only 0.03 to 0.05 ns. Bit 7 settles to half an LSB in 2.8 ns at tt and 3.6 ns at slow. The inverter and pass gate that split ctl in pendith_switch have a fixed size, while the stage behind them scales with the switch. Scaling them with the switch width (1 um + w/6 and 0.5 um + w/12) brought tt and fast to 0.09 and 0.06 ns in a scratch copy, but left slow at 0.45 ns, whose cause is not found. The change was not made then. The section "Bit skew closed in the switch driver" below gives the cause at slow and the fix.
 
 Crossings of the specification's ranges
 ---------------------------------------

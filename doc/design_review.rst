@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The first landing was then reviewed with the waveforms of one CI run, which added the cases R7 to R10 and m9 to m13. The table keeps each finding, its fix and the run that covers it.
+The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The first landing was then reviewed with the waveforms of one CI run, which added the cases R7 to R10 and m9 to m13. The built specification was reviewed in turn, with short runs at tt and slow, which added R11 to R17 and m14 to m20. The table keeps each finding, its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - The CI time was underestimated, mainly the filter settling of the tone bench and the device count of the midscale bench.
      - Serious
      - The tone bench runs the logic in d_cosim, both whole-circuit benches allow 45 minutes, and faults are aimed at short rows.
-     - The measured CI wall time in the README: 45.9 minutes on 8 cores, set by whole_mid, which runs past its 45 minutes at every corner and stays open
+     - The measured CI wall time and CPU time of each bench in the README, against the budget of 30 minutes on 8 cores and 180 CPU minutes
    * - R6
      - The plan checks the model against the transistors with dither off. With dither on, every bit that turns on moves the charge of its common node, which sits 0.2 V higher while the bit is steered to a dump node at vdd, out of the summing node. The mean output then moves with the dither in a way that the model does not carry.
      - Serious
@@ -117,7 +117,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - switch_tran drives a stand-in for the array, so it cannot see the drawn bit lines.
      - Minor
      - dac_skew measures the skew through pendith_dac with the extracted array.
-     - dac_skew (0.33 ns at tt, over its 0.2 ns budget, open in signoff/pending)
+     - dac_skew at every corner, with the project row bit_skew (see m15)
    * - m12
      - One hand clock buffer on 36 flip-flops breaks the kit's fan-out limit of 8, which the flow's clock tree obeys.
      - Minor
@@ -128,6 +128,76 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Minor
      - The agreement codes run from 127 to 383, and the model's input stays inside 127 to 383.
      - The model and agreement benches
+   * - R11
+     - The model's filter was linear, while the filter's buffer adds a second harmonic near -74 dBc at 50 kHz that its straight DC line can't show. At tt the model read HD2 -82.0 dBc on the tone bench's stimulus where the transistors read -73.0 dBc, so every THD of the model was about 5 dB optimistic.
+     - Serious
+     - The buffer's distortion was reduced at its cause (design notes, section "Filter buffer distortion"), and the model carries what is left as slope terms of second and third order fitted from a short transistor filter tone run at the same corner and seed (section "Model blind to the filter buffer's distortion").
+     - The project row filter_match at every corner (agreement bench), and tests/test_model_agreement.py, which shows that a linear filter fails it
+   * - R12
+     - The agreement row could not see the model's curvature or dynamics: halving the TIA's quadratic term moved it from 0.028 to 0.066 LSB against 0.25, and no filter f0 or Q moved it.
+     - Serious
+     - The agreement bench prints the bow, the largest error after the straight line through the errors at both end codes is removed, as the project row bow (at most 0.1 LSB). The dynamic comparison of R11 covers f0, Q and the buffer.
+     - The rows bow and filter_match at every corner. The test of a halved quadratic term stays in tests/test_model_agreement.py as an expected failure, because the fitted term bends the output by only about 0.02 LSB, so the bow can't see it halved.
+   * - R13
+     - LVS merges parallel devices and allows 1 % in size, so an array with one bit-7 unit drawn as a dummy (127 units) or one spare place tied to da7 (129) matches, and its INL (0.781 LSB) passes.
+     - Serious
+     - The item stands in signoff/pending with a reason that starts with 'tool:', and a project test counts the units on every bit line of the netlist that ``signoff extract`` writes.
+     - tests/test_count_units.py in CI (exactly 2^k units a line, 102 dummies with every terminal on vss), which catches the planted patch tests/faults/array_missing_unit.patch
+   * - R14
+     - The logic's input hold rested on an unstated minimum input delay of 1.0 ns from the clock pin. With 0.1 ns the code paths missed hold by 0.25 ns at slow and 0.07 ns at fast.
+     - Serious
+     - The inputs are timed from the flip-flop clock pin nearest the clock tree's mean arrival, with a minimum delay of 0.1 ns, so the flow pads the input paths. The datasheet gives the input window at clk and the latency.
+     - logic_flow (flow_hold), which also prints the input setup and hold times at the clock pin
+   * - R15
+     - At code 510, ss and 1.08 V, the filter op-amp's input device left saturation (-2 mV of margin at 0 C, -44 mV at 85 C with wcs passives), and out - vtia moved by 4.8 LSB between codes 256 and 510.
+     - Serious
+     - The filter op-amp's input pair was given headroom (design notes, section "Filter buffer distortion").
+     - The project row filter_track (at most 0.5 LSB) of filter_ac at every corner and at the slow crossings
+   * - R16
+     - The datasheet gave 0.46 x vdd for the output at code 0, where the runs read 1.0 to 1.7 mV above it, and called the midscale drift settling while at slow it still grew at 3 us and was 2.5 times the detrended residual.
+     - Serious
+     - The agreement bench prints the offset at code 0 and the gain error. whole_mid prints the raw peak to peak beside the detrended one, and a 40 us midscale run with the logic in d_cosim shows where the drift settles.
+     - agreement (offset_mv, gain_error_pct), whole_mid (residual_raw_lsb), and ``make drift`` (mid_drift at slow, outside CI, recorded in the README)
+   * - R17
+     - Stale and missing statements: the CI time of this table, the row dither_shift and the open residual and power in the design notes, a DRC called clean with no word of the rules that it leaves out, and a datasheet without DNL, settling, glitch, input timing, latency, reference current range and compliance, start-up, or a list of what is not characterised.
+     - Serious
+     - Each statement was corrected or added, with the run that made its figure.
+     - The README, the datasheet and the design notes
+   * - m14
+     - The plain test tone alone gives -73.5 dBc after the filter, so the transistor THD sits near what its stimulus allows.
+     - Minor
+     - The README and the datasheet say so beside the figure, and the model carries the dithered tone.
+     - whole_tone, and the model bench
+   * - m15
+     - Bit 7 switched 0.33 ns after bit 0 at tt and 0.46 ns at slow, against 0.2 ns. The first crossing of half the bit current was a kick through the gate-drain capacitance, the split stage was one size for every bit, and the long pull-down of the gate driver held the bit-7 crossing late.
+     - Minor
+     - The switch driver has a buffer stage scaled with the bit and short pull-downs, and both skew benches time each bit at its last crossing of half its current.
+     - The project row bit_skew (dac_skew, extracted array) at every corner, switch_tran and dac_skew at the crossings
+   * - m16
+     - Each row's vss strap of the array is one Metal2 line, with 2.7 mV of drop and a 2.5 % gain error that C-only extraction can't show.
+     - Minor
+     - None yet. The strap is widened into a mesh when the switches are drawn beside the array.
+     - Not covered yet
+   * - m17
+     - The op-amp's tail device has 38 mV and the bias cascode 14 mV over Vdsat at slow.
+     - Minor
+     - None yet. They are widened or rebiased when the op-amp is drawn.
+     - Not covered yet
+   * - m18
+     - Every bench's supply was ideal, and the reference pin's compliance was not stated.
+     - Minor
+     - whole_tone feeds vdd through 1 ohm with 200 pF at the pin. iref_range gives the reference pin's voltage and the range of iref over which the full scale tracks it.
+     - whole_tone, iref_range (outside CI), and whole_mid (see the README)
+   * - m19
+     - Tests that didn't test what they said: the descending case of test_thd_gain left the seeds in the same order, a negative-error test had its larger error positive, the sign of thd_gain_db was untested, and the logic test fixed PATH to system folders.
+     - Minor
+     - Each test was mended.
+     - tests/test_thd_gain.py, tests/test_model_records.py, tests/logic/test_logic_tb.py
+   * - m20
+     - In the array picture the pin labels piled up and bits and channels could not be told apart.
+     - Minor
+     - The picture colours each unit by its bit, hatches channel B, and labels each line once in a key.
+     - ``make layout-picture``, doc/pendith_array.png
 
 Loop margins
 ------------
