@@ -1,6 +1,7 @@
 * Pendith two-stage Miller op-amp
 
 .subckt pendith_opamp inp inn out vbamp vdd vss cc=2p rz=2k outfingers=40 sinkfingers=10
++ inw=40u inl=4u inng=8 loadw=40u loadl=2u loadng=8 tailw=8u taill=1u tailng=4
 
 * Size the Miller cap as a square cmim plate and the nulling resistor as a 1 um rppd strip
 * (260 ohm/sq and about 35 ohm at each head), so each instance sets cc and rz in ohms and farads.
@@ -8,17 +9,17 @@
 .param rzlength = {max(rz - 70, 26) / 260 * 1.006e-6}
 
 * input pair
-* Long channel keeps Vt near 0.2 V for a 0.45 V common mode and doubles the NMOS output resistance.
-XM1 n1 inn tail vss sg13_lv_nmos w=40u l=4u ng=8
-XM2 n2 inp tail vss sg13_lv_nmos w=40u l=4u ng=8
+* By default the long channel keeps Vt near 0.2 V for a 0.45 V common mode and doubles the NMOS output resistance.
+XM1 n1 inn tail vss sg13_lv_nmos w={inw} l={inl} ng={inng}
+XM2 n2 inp tail vss sg13_lv_nmos w={inw} l={inl} ng={inng}
 
-* tail, 4 bias units (20 uA)
-XM5 tail vbamp vss vss sg13_lv_nmos w=8u l=1u ng=4
+* tail, by default 4 bias units (20 uA)
+XM5 tail vbamp vss vss sg13_lv_nmos w={tailw} l={taill} ng={tailng}
 
 * mirror load
-* Wide so its Vsg stays low and the pair keeps saturation at a 0.85 V common mode
-XM3 n1 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XM4 n2 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+* By default wide so its Vsg stays low and the pair keeps saturation at a 0.85 V common mode
+XM3 n1 n1 vdd vdd sg13_lv_pmos w={loadw} l={loadl} ng={loadng}
+XM4 n2 n1 vdd vdd sg13_lv_pmos w={loadw} l={loadl} ng={loadng}
 
 * output stage, in fingers of 5 um (source) and 2 um (sink, 5 uA each)
 * At the default 40 fingers the source's W/L is 20 times the load's, so 300 uA is sourced within 0.25 V of Vsd at 1.08 V.

@@ -330,3 +330,131 @@ Tone record too short once the THD fell
 ---------------------------------------
 
 After the TIA's output stage was resized, the CI run of commit 69296a5 read -71.4 dBc on whole_tone's last period at the slow corner, and -70.4 dBc on the window 2 us earlier, so the project row tone_settled failed with 1.0 dB against its 0.5 dB. The record had been sized when the THD was near -66 dBc, where the rest of the start transient (decaying with the filter's poles, 1.9 us at slow) lay far below the harmonics. At -71 dBc the same rest is only about 15 dB below them. The record is now 4 us longer (38.4 us), which takes the transient down by about 18 dB more, and ``signoff sim signoff/pendith.toml whole_tone --corner slow`` read -71.2 dBc with a shift of 0.075 dB.
+
+Filter follower out of headroom and its second harmonic
+--------------------------------------------------------
+
+filter_ac now also takes code 510, where the filter input sits near vcm + 0.30 V (0.33 V with wcs passives). With slow transistors at 1.08 V the input device on the mirror side of the filter's op-amp left saturation there, by 2 mV at 0 C and 44 mV at 85 C, and the filter output moved against its input by 4.83 LSB between codes 256 and 510 at slow_hot (``signoff sim signoff/crossings/pendith_crossings.toml filter_ac --corner slow_hot``, schematic, before the fix). The same figure read 0.41, 0.67 and 0.48 LSB at tt, slow and fast, and 0.83 LSB at slow_bcs. It is now the project row filter_track, at most 0.5 LSB at every corner and crossing.
+
+The new testbench filter_tone drives the filter alone from a clean 50 kHz sine at the main tone's amplitude and level, through 5 ohm and with the rated load. It read a second harmonic of -73.9, -73.3 and -74.3 dBc at tt, slow and fast with the old op-amp. Replacing parts of the op-amp by ideal elements in copies of the deck, run by hand, showed two causes of about equal size. The gate of the 40u/4u input device is part of C2, and its capacitance at plus fell by 40 fF/V with the common mode. The tail current followed the common mode through the tail's output resistance (100 kohm), so the current of the mirror diode, and its node voltage, carried a second harmonic into the pair. An ideal tail with the old input pair gave -81.7 dBc, and an ideal tail with the input gate isolated gave -99 dBc. The DC line was straight, so neither cause shows in a static fit.
+
+The filter's op-amp now takes instance parameters for its input pair, mirror load and tail. Their defaults are the old sizes, so the TIA and the dump follower are unchanged (tia_ac and dump_ac at tt read exactly the old margins with the old filter, and 68.6 and 72.8 degrees with the new one, whose input loads the TIA differently). The filter instance uses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Old
+     - New
+     - Reason
+   * - Input pair
+     - 40u/4u
+     - 12u/2u
+     - an eighth of the gate area at plus, which is part of C2
+   * - Mirror load
+     - 40u/2u
+     - 160u/4u
+     - 0.04 V less Vsg at slow, so the input device keeps saturation at code 510 (43 mV to spare at 85 C)
+   * - Output source
+     - 40 fingers
+     - 80 fingers
+     - lifts n2 with n1, and keeps n2 about 30 mV above n1
+   * - Tail
+     - 8u/1u
+     - 32u/8u
+     - twice the output resistance (190 against 85 kohm at slow), 15 to 20 uA over the corners
+   * - cc, rz
+     - 3 pF, 3 kohm
+     - 2.2 pF, 8 kohm
+     - 3 dB more loop gain at 50 kHz, with the margin held by the zero of rz
+
+C2 is now 57.4 um square, because the smaller input adds about 0.06 pF at plus. The offset between n1 and n2 matters. With the mirror balanced (n1 within 5 mV of n2) the DC line bent by 20 uV over codes 0 to 510 and the second harmonic read -84 dBc at tt, while 30 to 45 mV gave -97 to -103 dBc, both with an ideal tail. The long tail leaves the tail device near the edge of saturation at code 0 with slow transistors, which bends the DC line by about 25 uV at slow against the 60 uV that the model's filter fit accepts.
+
+Three designs were tried on the schematic, each at every corner by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - input pair 10u/1u or 20u/1u, other sizes kept
+     - -80 to -83 dBc at tt, DC gain 56 to 58 dB
+   * - 2
+     - input 10u/1u, tail 20u/4u, cc 2 pF, rz 5 kohm
+     - -90.8, -85.7 and -90.1 dBc at tt, slow and fast and -86.3 at slow_hot, filter_track 1.08 LSB at slow_hot (input device at the edge), margin 63 degrees at fast
+   * - 3
+     - the sizes in the table above
+     - every corner and crossing below -86 dBc, filter_track at most 0.33 LSB
+
+The final figures, from ``signoff sim`` (filter_ac with the extracted array at tt, slow and fast, schematic elsewhere):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - THD (dBc)
+     - pm_filter (deg)
+     - f3db (kHz)
+     - filter_track (LSB)
+   * - tt
+     - -89.7
+     - -111.5
+     - -89.7
+     - 73.0
+     - 148.7
+     - 0.15
+   * - slow
+     - -91.1
+     - -111.1
+     - -91.0
+     - 77.0
+     - 123.8
+     - 0.22
+   * - fast
+     - -90.2
+     - -113.9
+     - -90.2
+     - 67.4
+     - 181.1
+     - 0.10
+   * - slow_cold
+     - -92.7
+     - -110.4
+     - -92.5
+     - 72.2
+     - 149.4
+     - 0.22
+   * - slow_hot
+     - -87.9
+     - -106.2
+     - -87.8
+     - 75.0
+     - 121.8
+     - 0.33
+   * - slow_bcs
+     - -91.5
+     - -105.4
+     - -91.2
+     - 65.1
+     - 181.1
+     - 0.27
+   * - fast_hot_low
+     - -90.0
+     - -107.1
+     - -90.0
+     - 66.5
+     - 181.1
+     - 0.11
+   * - fast_wcs
+     - -86.4
+     - -107.0
+     - -86.4
+     - 75.9
+     - 121.8
+     - 0.11
+
+pm_filter is now the worse of codes 256 and 510, and code 510 reads about 1 degree more at every corner. With the nulling resistor shorted (tests/faults/filter_nulling_short.patch) the margin falls to 44.7, 43.3 and 46.7 degrees at tt, slow and fast. The crossing slow_hot (ss, 1.08 V, 85 C, wcs passives) was added to the crossings configuration for the headroom case, with filter_tone among its benches.
