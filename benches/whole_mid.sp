@@ -2,10 +2,9 @@
 .include ../circuits/pendith.sp
 
 * Supply and reference
-* Feed vdd through the resistance of the SoC's rail and bond, with the rail's own decoupling at the pin.
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-csupply vdd 0 200p
+* The supply is ideal here. With 1 ohm of rail and 0.2 or 1 nF at the pin, ngspice stopped inside a
+* clock edge with the logic on transistors, naming the node vdd (design notes).
+vsupply vdd 0 {vdd}
 ireference 0 iref 10u
 rreference iref 0 10meg
 creference iref 0 1p

@@ -757,3 +757,8 @@ The final figures, from ``signoff sim`` (filter_ac with the extracted array at t
      - 0.11
 
 pm_filter is now the worse of codes 256 and 510, and code 510 reads about 1 degree more at every corner. With the nulling resistor shorted (tests/faults/filter_nulling_short.patch) the margin falls to 44.7, 43.3 and 46.7 degrees at tt, slow and fast. The crossing slow_hot (ss, 1.08 V, 85 C, wcs passives) was added to the crossings configuration for the headroom case, with filter_tone among its benches.
+
+Midscale bench stops with a resistive supply
+--------------------------------------------
+
+The whole-circuit benches were to feed vdd through 1 ohm of rail and bond with the rail's decoupling at the pin. whole_tone, with the logic in d_cosim, ran its 38.4 us that way at tt (-70.6 dBc, as with an ideal supply). whole_mid, with the routed logic on transistors, stopped with 'timestep too small' at tt in every variant, each naming the node vdd inside a clock edge: 200 pF at the pin (at 2.72 us of 3 us), 1 nF (0.84 us), 1 nF with 0.2 ohm in series (0.34 us), and 200 pF with rshunt = 1e10 (0.28 us). The same deck with an ideal supply and the same circuits ran its 3 us (residual 0.010 LSB, power 1.007 mW). Each variant was run once by ``signoff sim`` on a copy of the deck. whole_mid therefore keeps its ideal supply, which stands as an open item in signoff/pending, while whole_tone, mid_drift and startup carry the 1 ohm and 200 pF.

@@ -131,7 +131,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - R11
      - The model's filter was linear, while the filter's buffer adds a second harmonic near -74 dBc at 50 kHz that its straight DC line can't show. At tt the model read HD2 -82.0 dBc on the tone bench's stimulus where the transistors read -73.0 dBc, so every THD of the model was about 5 dB optimistic.
      - Serious
-     - The buffer's distortion was reduced at its cause (design notes, section "Filter buffer distortion"), and the model carries what is left as slope terms of second and third order fitted from a short transistor filter tone run at the same corner and seed (section "Model blind to the filter buffer's distortion").
+     - The buffer's distortion was reduced at its cause (design notes, section "Filter follower out of headroom and its second harmonic"), and the model carries what is left as slope terms of second and third order fitted from a short transistor filter tone run at the same corner and seed (section "Model blind to the filter buffer's distortion").
      - The project row filter_match at every corner (agreement bench), and tests/test_model_agreement.py, which shows that a linear filter fails it
    * - R12
      - The agreement row could not see the model's curvature or dynamics: halving the TIA's quadratic term moved it from 0.028 to 0.066 LSB against 0.25, and no filter f0 or Q moved it.
@@ -151,7 +151,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - R15
      - At code 510, ss and 1.08 V, the filter op-amp's input device left saturation (-2 mV of margin at 0 C, -44 mV at 85 C with wcs passives), and out - vtia moved by 4.8 LSB between codes 256 and 510.
      - Serious
-     - The filter op-amp's input pair was given headroom (design notes, section "Filter buffer distortion").
+     - The filter op-amp's input pair was given headroom (design notes, section "Filter follower out of headroom and its second harmonic").
      - The project row filter_track (at most 0.5 LSB) of filter_ac at every corner and at the slow crossings
    * - R16
      - The datasheet gave 0.46 x vdd for the output at code 0, where the runs read 1.0 to 1.7 mV above it, and called the midscale drift settling while at slow it still grew at 3 us and was 2.5 times the detrended residual.
@@ -186,8 +186,8 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - m18
      - Every bench's supply was ideal, and the reference pin's compliance was not stated.
      - Minor
-     - whole_tone feeds vdd through 1 ohm with 200 pF at the pin. iref_range gives the reference pin's voltage and the range of iref over which the full scale tracks it.
-     - whole_tone, iref_range (outside CI), and whole_mid (see the README)
+     - whole_tone, mid_drift and startup feed vdd through 1 ohm with 200 pF at the pin. whole_mid stopped at a clock edge in four such variants and keeps an ideal supply, an open item in signoff/pending. iref_range gives the reference pin's voltage and the range of iref over which the full scale tracks it.
+     - whole_tone in CI, and iref_range, mid_drift and startup outside CI
    * - m19
      - Tests that didn't test what they said: the descending case of test_thd_gain left the seeds in the same order, a negative-error test had its larger error positive, the sign of thd_gain_db was untested, and the logic test fixed PATH to system folders.
      - Minor
