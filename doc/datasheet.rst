@@ -30,7 +30,7 @@ Pins
      - Function
    * - clk
      - input
-     - Clock, 16 MHz. Every code is registered on the rising edge.
+     - Clock, 16 MHz. Every code is registered on the rising edge, and reaches the switches two rising edges after it is presented (see Input timing).
    * - rst_n
      - input
      - Reset, active low. Asserted asynchronously, released on the clock.
@@ -45,7 +45,7 @@ Pins
      - Asserted for every clock in which a channel code is clamped.
    * - iref
      - analog input
-     - Reference current, 10 uA into the pin. Every bias current of the block follows it.
+     - Reference current, 10 uA into the pin, which sits at 0.56 to 0.79 V. Every bias current of the block follows it.
    * - out
      - analog output
      - Filter output, rated load 10 pF parallel 100 kohm to vss.
@@ -118,10 +118,100 @@ Outside 127 to 383 with dither on, a channel code is clamped to 0 or 255 at the 
 
 No block is self-biased. Every current follows iref through the bias mirror, so there is no zero-current state and no start-up circuit, and no start-up row applies.
 
+Input timing
+------------
+
+code, dither_en and rst_n are sampled at the rising edge of clk. The window below is taken at the clk pin by the logic's flow (``make flow``, logic_flow) from the routed logic with its extracted net capacitance, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the clock uncertainty of its constraints (0.25 ns for setup, 0.05 ns for hold), as the worse of the two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Setup time of code, dither_en and rst_n before the rising edge at clk
+     - 0.24
+     - ns
+   * - Hold time after the rising edge at clk
+     - 0.16
+     - ns
+   * - Latency from the sampling edge to the switches
+     - 1 clock period plus the clock to output time of a flip-flop
+     -
+   * - Latency of dither_en
+     - 2 to 3 clocks of synchroniser, then the next zero of the triangle
+     -
+
+A code that meets the window at edge n is held in the code register from edge n, and the split codes leave their flip-flops at edge n + 1, so the output moves one clock after the sampling edge, and the output of the filter follows with its group delay (about 1.5 us at 148 kHz). The flow constrains the inputs as if an SoC register launched them on the same clock, 0.1 ns after the clock reaches the flip-flops of this block at the tree's mean arrival, so a clock tree in the SoC that is balanced with this one meets the hold time by construction.
+
+Reference current and start-up
+------------------------------
+
+The full-scale step follows iref, so the output's gain is set by the reference. The iref_range bench sweeps iref at codes 0 and 510 through the whole core on transistors (schematic with the extracted array, ``signoff sim signoff/pendith.toml iref_range``, outside CI) and gives the full-scale step against its share of the step at 10 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Pin voltage at 10 uA (compliance the reference must meet)
+     - 0.689
+     - 0.792
+     - 0.561
+     - V
+   * - Pin voltage at 15 uA
+     - 0.755
+     - 0.854
+     - 0.639
+     - V
+   * - Full-scale step at 10 uA
+     - 308.5
+     - 330.6
+     - 285.1
+     - mV
+   * - Tracking error of the full scale at 8 and 12 uA
+     - 0.59, -0.47
+     - 0.42, -0.29
+     - 0.78, -0.60
+     - %
+   * - Tracking error at 5 and 15 uA
+     - 1.92, -0.99
+     - 1.32, 2.16
+     - 2.57, -1.28
+     - %
+
+The usable range of iref is therefore 8 to 12 uA, over which the full scale tracks the reference within 0.8 %. The loop margins, THD and residual are characterised at 10 uA only.
+
+After power-up with rst_n held low, the output reaches the reset code's level by itself. The startup bench ramps vdd through 1 ohm (200 pF at the pin) and iref together over 1 us, with the switches held at a = b = 128 by kit buffers on the same supply, and times the output into its final level (schematic with the extracted array, ``signoff sim signoff/pendith.toml startup``, outside CI). The bias settles in about 4 us, because the reference charges the gates of every unit source on vbu, and the rest is the filter's own settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Output within 1 LSB, from the end of the supply ramp
+     - 9.3
+     - 13.4
+     - 9.4
+     - us
+   * - Output within 0.5 LSB
+     - 12.5
+     - 14.8
+     - 10.5
+     - us
+
+Release rst_n once the output has settled. The first clock edge after release changes nothing, because reset loads the midscale code.
+
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of commit e2d60dd on a clean clone (``signoff run signoff/pendith.toml`` and ``signoff run signoff/pendith_array.toml``), except where the source names a bench that runs outside CI: those were run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` on the same circuits. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model, the schematic or the extracted array, and which bench made it.
+Every figure comes from the CI run of commit @COMMIT@ on a clean clone (``signoff run signoff/pendith.toml`` and ``signoff run signoff/pendith_array.toml``), except where the source names a bench that runs outside CI: those were run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` on the same circuits. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model, the schematic or the extracted array, and which bench made it.
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +225,10 @@ Every figure comes from the CI run of commit e2d60dd on a clean clone (``signoff
      - Unit
      - Source (bench)
    * - Resolution
-     -
-     -
+     - 
+     - 
      - 9
-     -
+     - 
      - bit
      - design
    * - Unit current Iu (1 LSB)
@@ -150,121 +240,163 @@ Every figure comes from the CI run of commit e2d60dd on a clean clone (``signoff
      - model block run, extracted array (agreement)
    * - LSB at the output
      - nominal devices, from codes 127 and 383
-     - 0.560
-     - 0.606
+     - 0.559
+     - 0.605
      - 0.649
      - mV
-     - schematic and extracted array (agreement)
-   * - Output at code 0
-     -
-     -
-     - 0.46 x vdd
-     -
-     - V
-     - design (vcm)
+     - extracted array and schematic (agreement)
+   * - Output at code 0, above 0.46 x vdd
+     - nominal devices
+     - 0.73
+     - 0.74
+     - 0.89
+     - mV
+     - extracted array and schematic (agreement)
+   * - Gain error of the 0 to 510 step
+     - against 510 x 0.5 uA x 1.18 kohm, iref 10 uA
+     - -5.3
+     - 2.5
+     - 9.9
+     - %
+     - extracted array and schematic (agreement)
    * - Static INL of each channel
      - dither off, worst of 20 seeds
-     -
-     - 0.276
-     - 0.354
+     - 
+     - 0.277
+     - 0.358
+     - LSB
+     - extracted array (array_dc)
+   * - DNL of each channel
+     - dither off, worst of 20 seeds
+     - 
+     - 0.50
+     - 0.71
      - LSB
      - extracted array (array_dc)
    * - THD, dither on
      - 50 kHz at 50 % of full scale with 1 LSB TPDF, worst of 20 seeds
-     -
-     - -77.9
-     - -76.3
+     - 
+     - -77.2
+     - -75.9
      - dBc
-     - model with extracted bit currents (model)
+     - model with extracted bit currents and the buffer's fitted distortion (model)
    * - THD, dither off
      - same tone, worst of 20 seeds
-     -
-     - -63.7
-     - -61.8
+     - 
+     - -63.6
+     - -61.6
      - dBc
      - model with extracted bit currents (model)
    * - THD gain on the seed worst without dither
      - same tone
-     - 12.4
-     - 14.2
-     -
+     - 12.1
+     - 13.6
+     - 
      - dB
      - model (model, make thd-gain)
    * - THD on transistors
      - plain 50 kHz tone, nominal devices
-     -
-     - -70.7
-     - -69.7
+     - 
+     - -73.4
+     - -71.7
      - dBc
-     - schematic, extracted array, routed logic in d_cosim (whole_tone)
+     - schematic, extracted array, routed logic in d_cosim (whole_tone); the plain tone's own floor after the filter is -73.5 dBc
+   * - Second harmonic on transistors
+     - same run
+     - 
+     - -83.7
+     - -80.8
+     - dBc
+     - same (whole_tone)
+   * - Filter alone, second harmonic
+     - clean 50 kHz sine at the tone's level, rated load
+     - 
+     - -89.7
+     - -89.7
+     - dBc
+     - schematic (filter_tone)
    * - Dither residual at the output
-     - code 256, nominal devices, peak to peak
-     -
-     - 0.031
-     - 0.040
+     - code 256, nominal devices, peak to peak, drift removed
+     - 
+     - @RES_TT@
+     - @RES_MAX@
      - LSB
      - schematic, extracted array, routed logic on transistors (whole_mid)
    * - Dither residual with mismatch
      - code 256, worst of 20 seeds, peak to peak
-     -
+     - 
      - 0.037
      - 0.046
      - LSB
      - model (model)
    * - Model against transistors
      - 16 codes from 127 to 383, dither off
-     -
-     - 0.028
+     - 
+     - 0.024
      - 0.049
      - LSB
      - model and extracted array (agreement)
-   * - Shift of the mean when the dither starts
-     - codes 128, 256 and 383
-     -
-     - 0.058
-     - 0.140
-     - LSB
-     - schematic, extracted array (dither_charge, outside CI)
+   * - Settling to 0.5 LSB at the major carry
+     - channel A 127 to 128 and back, TIA output, the slower direction
+     - 23.6
+     - 25.9
+     - 28.5
+     - ns
+     - extracted array, schematic (dac_glitch, outside CI)
+   * - Glitch impulse at the major carry
+     - same, magnitude of the error over 50 ns, the larger direction
+     - 28.4
+     - 28.4
+     - 31.3
+     - LSB ns
+     - extracted array, schematic (dac_glitch, outside CI)
+   * - Bit skew, bit 7 against bit 0
+     - at half of each bit's current
+     - 0.084
+     - 0.113
+     - 0.161
+     - ns
+     - extracted array, schematic (dac_skew)
    * - Supply power
      - code 256, dither running
-     - 0.859
-     - 1.006
-     - 1.171
+     - @POW_MIN@
+     - @POW_TT@
+     - @POW_MAX@
      - mW
      - schematic, extracted array, routed logic on transistors (whole_mid)
    * - Filter -3 dB frequency
      - rated load
-     - 123.7
-     - 148.2
-     - 179.8
+     - 123.8
+     - 148.7
+     - 181.1
      - kHz
-     - schematic (filter_ac)
-   * - Filter attenuation at 16 MHz
-     - rated load
-     - 39.6
-     - 40.6
-     - 41.5
-     - dB
-     - schematic (filter_ac)
+     - schematic, extracted array (filter_ac)
    * - Phase margin, TIA loop
      - worse of codes 0 and 510
-     - 65.0
-     - 68.4
-     -
+     - 65.2
+     - 68.6
+     - 
      - deg
      - schematic, extracted array (tia_ac)
    * - Phase margin, filter loop
-     - rated load
-     - 62.9
-     - 68.7
-     -
+     - worse of codes 256 and 510, rated load
+     - 67.4
+     - 73.0
+     - 
      - deg
-     - schematic (filter_ac)
+     - schematic, extracted array (filter_ac)
+   * - Filter tracking, codes 256 to 510
+     - move of out - vtia
+     - 
+     - 0.15
+     - 0.22
+     - LSB
+     - schematic, extracted array (filter_ac)
    * - Phase margin, dump node follower
      - worse of codes 0 and 510
      - 68.0
      - 72.8
-     -
+     - 
      - deg
      - schematic, extracted array (dump_ac)
    * - Output noise
@@ -273,34 +405,34 @@ Every figure comes from the CI run of commit e2d60dd on a clean clone (``signoff
      - 50.9
      - 58.9
      - uV rms
-     - schematic and extracted array, .noise estimate (noise_out, outside CI)
+     - schematic and extracted array, .noise estimate with the earlier filter op-amp (noise_out, outside CI)
    * - Setup slack of the logic
      - 16 MHz, slow and fast Liberty corners, 5 % derate
-     - 42.26
-     -
-     -
+     - 41.31
+     - 
+     - 
      - ns
      - routed logic (logic_flow)
    * - Hold slack of the logic
-     - same
-     - 0.127
-     -
-     -
+     - same, inputs 0.1 ns after the tree's mean arrival
+     - 0.111
+     - 
+     - 
      - ns
      - routed logic (logic_flow)
    * - Routing and antenna violations
-     -
-     -
+     - 
+     - 
      - 0
-     -
-     -
+     - 
+     - 
      - routed logic (logic_flow)
    * - Logic testbench failures, unknown outputs after reset
      - RTL and routed netlist
-     -
+     - 
      - 0, 0
-     -
-     -
+     - 
+     - 
      - Icarus (logic_tb)
 
 Every row of the specification holds at every corner except where Open items below says otherwise. The specification's limits are an INL of at most 1.0 LSB, a dithered model THD of at most -56 dBc (stretch goal -62 dBc) with at least 6 dB of gain on the seed worst without dither, a dither residual of at most 0.5 LSB, phase margins of at least 60 degrees, a -3 dB frequency of 110 to 200 kHz, at most 1.8 mW at the typical corner, and agreement of the model within 0.25 LSB.
@@ -363,6 +495,18 @@ Only the unit array is drawn. Its 2 x 255 units and a ring of dummies are placed
 .. image:: pendith_array.png
    :width: 60 %
 
+Not characterised
+-----------------
+
+The following have not been run, or have been run only in part, and you should not rely on them:
+
+- Noise with the dither running. ngspice has no periodic noise analysis, so the figure above is a ``.noise`` estimate with the dither stopped.
+- The loop margins, THD and residual at reference currents other than 10 uA, and at codes with dither on outside 127 to 383.
+- Supply rejection. Every bench but whole_mid feeds vdd through 1 ohm with 200 pF at the pin, and whole_mid runs from an ideal supply.
+- The transistor THD at any tone but the plain 50 kHz test tone, and the transistor THD with mismatch, which the model carries instead.
+- Every block but the unit array in layout. Those blocks are schematics with estimated wire loads, and the array's DRC leaves out the antenna and density rules.
+- Timing of the logic at corners other than the kit's slow and fast Liberty corners, and gate-level races, because the gate-level runs in Icarus use cell models with no delays.
+
 Open items
 ----------
 
@@ -376,9 +520,11 @@ Only SIGNOFF PASS is signed off, and the sign-off of the main configuration ends
      - Figure
      - Reason
    * - thd_gain
-     - least gain -2.2 dB over 60 seeds, 12.4 dB on the seed worst without dither
+     - least gain -1.8 dB over 60 seeds, 12.1 dB on the seed worst without dither
      - signoff holds the 6 dB bar on every seed, and seeds that already sit near the test tone's quantization floor gain little. The specification holds it on the seed worst without dither, which the project check ``make thd-gain`` judges in CI, and which meets it at every corner.
-   * - bit_skew (the project's own)
-     - 0.33 ns at tt, 0.46 ns slow, 0.26 ns fast
-     - Bit 7 switches later than bit 0 through pendith_dac with the extracted array, over the project's budget of 0.2 ns (dac_skew, outside CI). The residual and THD rows hold with it.
-
+   * - pendith_array_units
+     - 2^k units on each bit line, 102 dummies
+     - LVS allows 1 % in the size of merged parallel devices, so one unit more or less on a bit-7 line passes it. A project test counts the units in the extracted netlist in CI.
+   * - whole_mid_supply (the project's own)
+     -
+     - The midscale bench runs from an ideal supply, because with a supply resistance ngspice stopped at a clock edge in every variant tried.

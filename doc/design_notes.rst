@@ -601,7 +601,7 @@ A linear filter misses the recorded tt HD2 by 86 dB, and tests/test_model_sim.py
 Dither gain after the buffer's distortion
 -----------------------------------------
 
-The buffer's second harmonic does not move with the dither, so it now sets a floor under the dithered THD near -71 to -72 dBc. On 20 seeds a corner (``signoff sim signoff/pendith.toml model``, run once by hand) the worst dithered THD is -71.1, -70.7 and -70.9 dBc at tt, slow and fast, against -77.9, -77.2 and -76.3 dBc before. The seed worst without dither is seed 3 at every corner, and it gains 8.14, 9.43 and 7.52 dB with the dither (``python3 scripts/thd_gain.py`` on the runs' values.csv), against 14.2, 15.3 and 12.4 dB before. The bar of 6 dB still holds, with 1.5 dB to spare at the fast corner. A buffer nearer -85 dBc of second harmonic would restore most of the margin.
+The buffer's second harmonic does not move with the dither, so it now sets a floor under the dithered THD near -71 to -72 dBc. On 20 seeds a corner (``signoff sim signoff/pendith.toml model``, run once by hand) the worst dithered THD is -71.1, -70.7 and -70.9 dBc at tt, slow and fast, against -77.9, -77.2 and -76.3 dBc before. The seed worst without dither is seed 3 at every corner, and it gains 8.14, 9.43 and 7.52 dB with the dither (``python3 scripts/thd_gain.py`` on the runs' values.csv), against 14.2, 15.3 and 12.4 dB before. The bar of 6 dB still holds, with 1.5 dB to spare at the fast corner. A buffer nearer -85 dBc of second harmonic would restore most of the margin. With the filter's op-amp resized (section "Filter follower out of headroom and its second harmonic"), the CI run of the merged design read a worst dithered THD of -77.2, -76.5 and -75.9 dBc, and seed 3 gained 13.6, 14.9 and 12.1 dB.
 
 Bow row blind to the TIA's quadratic term
 -----------------------------------------
