@@ -20,7 +20,7 @@ vreset reset_source 0 pwl(0 0 0.1u 0 0.101u {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 5f
 
-* Logic in Icarus, the routed netlist holding code 256 with dither on
+* Logic in Icarus, the routed netlist with the tone model holding code 256, dither on
 * Sense at one threshold, because a level between in_low and in_high reads as unknown and gives the flip-flops a second clock edge.
 .model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 asense [clk rst_n] [clk_d rst_d] sense

@@ -31,7 +31,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - One compensation for both loops leaves the TIA loop with so much margin that a shorted nulling resistor is not seen, and can cost the TIA loop at code 510.
      - Serious
      - The Miller capacitor and nulling resistor are instance parameters of ``pendith_opamp``, set for each loop. tia_ac runs at codes 0 and 510 and reports the worse. filter_ac carries the rated load.
-     - tia_ac and filter_ac at every corner, and the fault entry filter_nulling_short, which fails pm_filter at each corner (48.7, 51.4 and 46.9 degrees at tt, slow and fast)
+     - tia_ac and filter_ac at every corner, and the fault entry filter_nulling_short, which fails pm_filter at each corner (44.7, 43.3 and 46.7 degrees at tt, slow and fast, with the filter op-amp's present sizes)
    * - R5
      - The CI time was underestimated, mainly the filter settling of the tone bench and the device count of the midscale bench.
      - Serious
@@ -202,7 +202,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
 Loop margins
 ------------
 
-The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/pendith.toml BENCH --corner CORNER``. tia_ac and dump_ac report the worse of codes 0 and 510. The pm_tia figures are those after the TIA's output stage was resized (design notes, section "Dithered THD held up by the TIA's bend").
+The margins that R4 asks for, from the CI run of the merged design (schematic with the extracted array). tia_ac and dump_ac report the worse of codes 0 and 510, and filter_ac the worse of codes 256 and 510.
 
 .. list-table::
    :header-rows: 1
@@ -214,23 +214,23 @@ The margins that R4 asks for, from the schematic, each by ``signoff sim signoff/
      - fast
    * - pm_tia (deg)
      - tia_ac
-     - 68.4
-     - 73.3
-     - 65.0
+     - 68.6
+     - 73.6
+     - 65.2
    * - pm_filter (deg)
      - filter_ac
-     - 68.7
-     - 74.3
-     - 62.8
+     - 73.0
+     - 77.0
+     - 67.4
    * - f3db (kHz)
      - filter_ac
-     - 148.2
-     - 123.7
-     - 179.7
+     - 148.7
+     - 123.8
+     - 181.1
    * - pm_dump (deg)
      - dump_ac
-     - 72.7
-     - 76.8
-     - 67.9
+     - 72.8
+     - 76.9
+     - 68.0
 
-With the filter's nulling resistor shorted (the patch of the fault entry filter_nulling_short, applied to a copy), filter_ac read 48.7, 51.4 and 46.9 degrees at tt, slow and fast, each by ``signoff sim signoff/pendith.toml filter_ac --corner CORNER`` in that copy.
+With the filter's nulling resistor shorted (the patch of the fault entry filter_nulling_short, applied to a copy), filter_ac read 44.7, 43.3 and 46.7 degrees at tt, slow and fast, each by ``signoff sim signoff/pendith.toml filter_ac --corner CORNER`` in that copy. The CI run's fault stage catches it again at every corner.

@@ -5,7 +5,10 @@
 // vector onto the inputs and the output vector onto the outputs as declared.
 // Bit 7 of each channel leaves inverted, because the bench's bridges hold
 // every output low at the operating point and it must read a = b = 128.
-module pendith_cosim (
+// HOLD_MIDSCALE = 1 holds code 256 in place of the tone, for the midscale drift bench.
+module pendith_cosim #(
+    parameter bit HOLD_MIDSCALE = 1'b0
+) (
     input  wire clk,
     input  wire rst_n,
     output wire a0,
@@ -39,7 +42,7 @@ module pendith_cosim (
     initial begin
         for (int n = 0; n < TONE_CLOCKS; n++)
             tone[n] = 9'($rtoi($floor(255.5 + 127.75 * $sin(2.0 * 3.141592653589793 * n / TONE_CLOCKS + 0.1) + 0.5)));
-        code = tone[0];
+        code = HOLD_MIDSCALE ? 9'd256 : tone[0];
     end
 
     // Count clocks from the release of reset
@@ -54,7 +57,7 @@ module pendith_cosim (
 
     // Change the code on the falling edge, away from the sampling edge
     always @(negedge clk)
-        code <= rst_n ? tone[count] : tone[0];
+        code <= HOLD_MIDSCALE ? 9'd256 : rst_n ? tone[count] : tone[0];
 
     pendith_logic logic_core (
         .clk(clk), .rst_n(rst_n), .dither_en(1'b1), .code(code),

@@ -35,7 +35,7 @@ Every figure below comes from one full CI run of `.ci/run` on a clean clone on t
 | residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | @RES_TT@ | @RES_SLOW@ | @RES_FAST@ | whole_mid | extracted array, routed logic on transistors |
 | power: supply power with the dither running | at most 1.8 mW | @POW_TT@ | @POW_SLOW@ | @POW_FAST@ | whole_mid | extracted array, routed logic on transistors |
 | inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.277 | 0.358 | 0.229 | array_dc | extracted array |
-| array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | @AINL_TT@ | @AINL_SLOW@ | @AINL_FAST@ | array_inl | extracted array |
+| array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | 0.264 | 0.285 | 0.225 | array_inl | extracted array |
 | pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 68.6 | 73.6 | 65.2 | tia_ac | extracted array |
 | pm_filter: filter buffer loop, worse of codes 256 and 510 | at least 60 deg | 73.0 | 77.0 | 67.4 | filter_ac | extracted array |
 | f3db: filter -3 dB frequency | 110 to 200 kHz | 148.7 | 123.8 | 181.1 | filter_ac | extracted array |
