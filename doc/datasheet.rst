@@ -211,7 +211,7 @@ Release rst_n once the output has settled. The first clock edge after release ch
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of commit @COMMIT@ on a clean clone (``signoff run signoff/pendith.toml`` and ``signoff run signoff/pendith_array.toml``), except where the source names a bench that runs outside CI: those were run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` on the same circuits. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model, the schematic or the extracted array, and which bench made it.
+Every figure comes from the CI run of commit 99be018 on a clean clone (``signoff run signoff/pendith.toml`` and ``signoff run signoff/pendith_array.toml``), except where the source names a bench that runs outside CI: those were run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` on the same circuits. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model, the schematic or the extracted array, and which bench made it.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +318,8 @@ Every figure comes from the CI run of commit @COMMIT@ on a clean clone (``signof
    * - Dither residual at the output
      - code 256, nominal devices, peak to peak, drift removed
      - 
-     - @RES_TT@
-     - @RES_MAX@
+     - 0.014
+     - 0.015
      - LSB
      - schematic, extracted array, routed logic on transistors (whole_mid)
    * - Dither residual with mismatch
@@ -359,9 +359,9 @@ Every figure comes from the CI run of commit @COMMIT@ on a clean clone (``signof
      - extracted array, schematic (dac_skew)
    * - Supply power
      - code 256, dither running
-     - @POW_MIN@
-     - @POW_TT@
-     - @POW_MAX@
+     - 0.861
+     - 1.010
+     - 1.137
      - mW
      - schematic, extracted array, routed logic on transistors (whole_mid)
    * - Filter -3 dB frequency

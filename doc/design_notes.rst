@@ -319,7 +319,7 @@ The routed logic has 243 cells against 128 before (26 input buffers, 9 clock buf
 Agreement with the dither running
 ---------------------------------
 
-The row agreement compares the model with the transistors at 16 static codes with the dither off. With the dither on, the model's mean output at a code is exactly its static output, because a + b = x at every phase and its bit currents do not depend on the switching. On transistors the mean moves by the dither shift, which dither_charge measures at codes 128, 256 and 383 as the mean TIA output over whole dither periods with the dither on against off (``make dither``, outside CI). The filter passes that mean at its DC gain, so at those codes the model's dithered mean differs from the transistors' by at most the static error of agreement plus the shift. With the extracted array and the TIA's present output stage, ``signoff sim signoff/pendith.toml dither_charge`` read a worst shift of 0.058, 0.140 and 0.124 LSB at tt, slow and fast (at codes 128, 256 and 128). No separate dithered comparison is run.
+The row agreement compares the model with the transistors at 16 static codes with the dither off. With the dither on, the model's mean output at a code is exactly its static output, because a + b = x at every phase and its bit currents do not depend on the switching. On transistors the mean moves by the dither shift, which dither_charge measures at codes 128, 256 and 383 as the mean TIA output over whole dither periods with the dither on against off (``make dither``, outside CI). The filter passes that mean at its DC gain, so at those codes the model's dithered mean differs from the transistors' by at most the static error of agreement plus the shift. With the extracted array and the TIA's present output stage, ``signoff sim signoff/pendith.toml dither_charge`` read a worst shift of 0.058, 0.140 and 0.124 LSB at tt, slow and fast (at codes 128, 256 and 128). No separate dithered comparison is run. With the resized switch driver and filter op-amp the same bench read 0.059, 0.158 and 0.071 LSB (at codes 383, 256 and 383), so with agreement's 0.024, 0.049 and 0.030 LSB the dithered mean stays within 0.21 LSB of the model at every corner.
 
 Midscale bench stops inside a falling clock edge
 ------------------------------------------------
@@ -762,3 +762,8 @@ Midscale bench stops with a resistive supply
 --------------------------------------------
 
 The whole-circuit benches were to feed vdd through 1 ohm of rail and bond with the rail's decoupling at the pin. whole_tone, with the logic in d_cosim, ran its 38.4 us that way at tt (-70.6 dBc, as with an ideal supply). whole_mid, with the routed logic on transistors, stopped with 'timestep too small' at tt in every variant, each naming the node vdd inside a clock edge: 200 pF at the pin (at 2.72 us of 3 us), 1 nF (0.84 us), 1 nF with 0.2 ohm in series (0.34 us), and 200 pF with rshunt = 1e10 (0.28 us). The same deck with an ideal supply and the same circuits ran its 3 us (residual 0.010 LSB, power 1.007 mW). Each variant was run once by ``signoff sim`` on a copy of the deck. whole_mid therefore keeps its ideal supply, which stands as an open item in signoff/pending, while whole_tone, mid_drift and startup carry the 1 ohm and 200 pF.
+
+Midscale bench stops again after the filter resize
+--------------------------------------------------
+
+In the CI run of commit 99be018, whole_mid stopped at tt with 'timestep too small' at 1.03 us, naming the node _117_ of the logic, while slow and fast ran. The same deck had run at tt before the filter op-amp was resized. Runs of copies of the deck at tt by ``signoff sim``: rshunt = 1e10 stopped at 1.47 us (node _117_), and a maximum step of 1.5 ns at 1.91 us (node clk). A maximum step of 1 ns ran (residual 0.011 LSB) at about twice the CPU. Clock edges of 2 ns in place of 1 ns, with the 2 ns step, ran at all three corners: residual 0.014, 0.015 and 0.012 LSB, power 1.010, 0.861 and 1.137 mW at tt, slow and fast. A 2 ns edge is still a real clock edge from the SoC, so the bench now uses it.

@@ -19,7 +19,7 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit @COMMIT@, 8 cores, empty HOME), made by `signoff run signoff/pendith.toml` and `signoff run signoff/pendith_array.toml`. The unit array is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction. The other analog blocks are schematics with estimated wire loads. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_mid runs it on transistors, and whole_tone runs it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs at the same corner and seed. The datasheet, doc/datasheet.rst, gives the same figures as a user guide.
+Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 99be018, 8 cores, empty HOME), except residual and power, made by `signoff run signoff/pendith.toml` and `signoff run signoff/pendith_array.toml`. In that run whole_mid stopped with 'timestep too small' inside a clock edge at tt, so residual and power were not measured there. The bench's clock now has 2 ns edges, and residual and power come from `signoff sim` of that deck at each corner on the same circuits. No full CI run of the final commit was made in this session. The unit array is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction. The other analog blocks are schematics with estimated wire loads. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_mid runs it on transistors, and whole_tone runs it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs at the same corner and seed. The datasheet, doc/datasheet.rst, gives the same figures as a user guide.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
@@ -32,8 +32,8 @@ Every figure below comes from one full CI run of `.ci/run` on a clean clone on t
 | filter_match: model's filter against the transistor filter, HD2 to HD5 above -90 dBc (project row) | at most 2 dB | 0.03 | 0 | 0 | agreement | model and schematic |
 | tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -73.4 | -75.2 | -71.7 | whole_tone | extracted array, routed logic in d_cosim |
 | tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.017 | 0.167 | 0.002 | whole_tone | extracted array, routed logic in d_cosim |
-| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | @RES_TT@ | @RES_SLOW@ | @RES_FAST@ | whole_mid | extracted array, routed logic on transistors |
-| power: supply power with the dither running | at most 1.8 mW | @POW_TT@ | @POW_SLOW@ | @POW_FAST@ | whole_mid | extracted array, routed logic on transistors |
+| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.014 | 0.015 | 0.012 | whole_mid | extracted array, routed logic on transistors |
+| power: supply power with the dither running | at most 1.8 mW | 1.010 | 0.861 | 1.137 | whole_mid | extracted array, routed logic on transistors |
 | inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.277 | 0.358 | 0.229 | array_dc | extracted array |
 | array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | 0.264 | 0.285 | 0.225 | array_inl | extracted array |
 | pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 68.6 | 73.6 | 65.2 | tia_ac | extracted array |
@@ -49,7 +49,7 @@ Every figure below comes from one full CI run of `.ci/run` on a clean clone on t
 
 The transistor tone's THD sits near its stimulus: the plain test tone (320 rounded codes a period) has a quantization floor of -73.5 dBc after the filter by itself (-72 dBc at fast), and its third harmonic, -74.2, -76.1 and -72.8 dBc at tt, slow and fast, is that floor. Its second harmonic reads -83.7, -83.8 and -80.8 dBc. The model carries the tone with a TPDF dither of 1 LSB, which turns the floor into noise.
 
-The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives @RAW_TT@, @RAW_SLOW@ and @RAW_FAST@ LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.037, 0.029 and 0.046 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the shorted nulling resistor fails pm_filter, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. The array's own configuration passes DRC (zero errors in the kit's KLayout deck, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules), LVS and extraction, and its strapped-drain fault fails LVS. LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
+The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives 0.041, 0.112 and 0.026 LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.037, 0.029 and 0.046 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the shorted nulling resistor fails pm_filter, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. The array's own configuration passes DRC (zero errors in the kit's KLayout deck, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules), LVS and extraction, and its strapped-drain fault fails LVS. LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
 
 The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that already sit near the test tone's quantization floor gain less than 6 dB (25 of 60 in this run, the least -1.8 dB). The specification holds the bar on the seed worst without dither, so the row stays open with a reason that starts with 'tool:', and `make thd-gain` (scripts/thd_gain.py), which CI runs after sign-off, reads signoff's spec/values.csv and judges that seed at each corner. It is seed 3 at every corner in this run.
 
@@ -60,9 +60,9 @@ The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that
 | Offset at code 0 against 0.46 x vdd | 0.74 mV | 0.73 mV | 0.89 mV | agreement, in CI |
 | Gain error of the 0 to 510 step against 510 x 0.5 uA x 1.18 kohm | 2.5 % | 9.9 % | -5.3 % | agreement, in CI |
 | DNL of each channel, worst of 20 seeds | 0.50 LSB | 0.71 LSB | 0.42 LSB | array_dc, in CI |
-| Midscale mean against its settled value, 2.5 to 4.5 us after reset release | | @DRIFT2@ LSB | | mid_drift, `make drift` |
-| Midscale mean after 10.5 us | | within @DRIFT6@ LSB | | mid_drift, `make drift` |
-| Dither shift of the mean TIA output | @DITHER_TT@ LSB | @DITHER_SLOW@ LSB | @DITHER_FAST@ LSB | dither_charge, `make dither` |
+| Midscale mean against its settled value, from 2.5 to 4.5 us of the run (reset released at 0.1 us) | | +0.031 LSB | | mid_drift, `make drift` |
+| Midscale mean from 10.5 us on | | within 0.001 LSB | | mid_drift, `make drift` |
+| Dither shift of the mean TIA output | 0.059 LSB | 0.158 LSB | 0.071 LSB | dither_charge, `make dither` |
 | Output within 1 LSB after power-up | 9.3 us | 13.4 us | 9.4 us | startup |
 | Full scale against iref, 8 to 12 uA | within 0.6 % | within 0.4 % | within 0.8 % | iref_range |
 
@@ -109,4 +109,8 @@ make test
 | tests/ | tests of the scripts, the logic testbench in tests/logic/, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its curves in doc/plots, the design review table, the design notes and the array's picture, which `make layout-picture` writes |
 
-@CITIME@
+## CI time
+
+The CI run of commit 99be018 took 31.2 minutes of wall time and 116.9 minutes of CPU (7014 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, against the budget of 30 minutes and 180 CPU minutes. It is not a clean figure: for the last 15 minutes of it, six runs of whole_mid variants shared the machine, and its main configuration took 1240 s for the checks and 458 s for the faults, against 194 s for the faults in the run before. The faults now include the model's filter tone run at every corner and seed with the crossed bit lines. whole_mid at 16 to 21 minutes a corner sets the wall time. The time guards (60 minutes for whole_mid and whole_tone) are about three times the longest run. dither_charge (about 13 minutes a corner), mid_drift (about 20 minutes at slow), noise_out, iref_range, startup and dac_glitch run outside CI, by `make dither`, `make drift` and `signoff sim`, and the crossings by `make crossings`.
+
+A clean timing of the final commit, with the 2 ns clock edges of whole_mid, remains to be taken.
