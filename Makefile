@@ -19,12 +19,18 @@ logic:
 	bash scripts/logic/build.sh
 
 # Draw the unit array from the kit's PCells
-layout:
+layout: layout-rf
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py
 
-# Redraw the committed picture of the array, doc/pendith_array.png
+# Draw the TIA's feedback resistor
+.PHONY: layout-rf
+layout-rf:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/rf.py
+
+# Redraw the committed pictures of the drawn blocks in doc/
 layout-picture:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py --picture
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/rf.py --picture
 
 # Count the units of every bit line in the drawn array's extraction
 units: layout

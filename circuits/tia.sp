@@ -9,7 +9,7 @@
 xamp vcm iout drive vbamp vdd vss pendith_opamp cc=2p rz=2k outfingers=80 sinkfingers=60
 
 * Rf is 1.18 kohm, 1 LSB of 0.5 uA is 0.59 mV at vtia
-xrf vtia iout vss rppd w=2u l=8.83u b=0
+xrf vtia iout vss pendith_rf
 .ends pendith_tia_loop
 
 .subckt pendith_tia iout vcm vtia vbamp vdd vss
