@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
+.PHONY: all flow logic layout layout-array layout-switches layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
 
 all: logic
 
@@ -18,13 +18,19 @@ flow:
 logic:
 	bash scripts/logic/build.sh
 
-# Draw the unit array from the kit's PCells
-layout:
+# Draw the drawn blocks from the kit's PCells
+layout: layout-array layout-switches
+
+layout-array:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py
 
-# Redraw the committed picture of the array, doc/pendith_array.png
+layout-switches:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/switches.py
+
+# Redraw the committed pictures, doc/pendith_array.png and doc/pendith_switches.png
 layout-picture:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py --picture
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/switches.py --picture
 
 # Count the units of every bit line in the drawn array's extraction
 units: layout

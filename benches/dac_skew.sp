@@ -41,7 +41,7 @@ vb7 b7 0 0
 xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout dump vdd 0 pendith_dac
 
 .control
-save i(vout) v(xdac.da0) v(xdac.da7) v(xdac.xswa7.gon) v(xdac.xswa7.goff)
+save i(vout) v(xdac.da0) v(xdac.da7) v(xdac.xswitches.xa7.gon) v(xdac.xswitches.xa7.goff)
 tran 10p 220n 0 20p
 let iout_ua = -i(vout)*1e6
 meas tran off_ua find iout_ua at=19n
@@ -76,7 +76,7 @@ let da7_dip_mv = (da7_final_v - da7_min_v)*1e3
 print da7_dip_mv
 
 * Take the gate voltage of bit 7 where its two gates cross.
-meas tran msb_cross_v find v(xdac.xswa7.gon) when v(xdac.xswa7.gon)=v(xdac.xswa7.goff) cross=1 from=120n to=125n
+meas tran msb_cross_v find v(xdac.xswitches.xa7.gon) when v(xdac.xswitches.xa7.gon)=v(xdac.xswitches.xa7.goff) cross=1 from=120n to=125n
 .endc
 
 .end

@@ -2,7 +2,7 @@ Pendith bit switch transient
 
 .include ../circuits/bias.sp
 .include ../circuits/array.sp
-.include ../circuits/switch.sp
+.include ../circuits/switches.sp
 
 vsupply vdd 0 {vdd}
 
@@ -13,14 +13,17 @@ creference iref 0 1p
 
 xbias iref vbu vbamp vcm vdd 0 pendith_bias
 
-* Sink the most significant bit's 128 units through its switch.
+* Sink the most significant bit's 128 units through channel a's bit 7 of one switch block.
+* The block's other bit lines carry no current and stay off.
 xunits d vbu 0 pendith_unit128
-xswitch d ctl iout dump vdd 0 pendith_switch w=38.4u
+xswitch da0 da1 da2 da3 da4 da5 da6 d db0 db1 db2 db3 db4 db5 db6 db7
++ 0 0 0 0 0 0 0 ctl 0 0 0 0 0 0 0 0 iout dump vdd 0 pendith_switches
 cwire d 0 100f
 
-* Compare the timing with the least significant bit on the same ctl.
+* Compare the timing with the least significant bit on the same ctl, through channel a's bit 0 of a second block.
 xunit lsbd vbu 0 pendith_unit1
-xlsbswitch lsbd ctl lsbout dump vdd 0 pendith_switch w=0.3u
+xlsbswitch lsbd la1 la2 la3 la4 la5 la6 la7 lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7
++ ctl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lsbout dump vdd 0 pendith_switches
 cwirelsb lsbd 0 30f
 
 * Hold both outputs where the TIA holds iout, and the dump node where its follower holds it.
@@ -39,10 +42,10 @@ meas tran i_on_ua find iout_ua at=65n
 meas tran i_off_ua find iout_ua at=118n
 
 * Take the gate voltage where the two switch gates cross on each edge.
-meas tran cross_on_v find v(xswitch.gon) when v(xswitch.gon)=v(xswitch.goff) cross=1
-meas tran cross_off_v find v(xswitch.gon) when v(xswitch.gon)=v(xswitch.goff) cross=2
-meas tran lsb_cross_on_v find v(xlsbswitch.gon) when v(xlsbswitch.gon)=v(xlsbswitch.goff) cross=1
-meas tran lsb_cross_off_v find v(xlsbswitch.gon) when v(xlsbswitch.gon)=v(xlsbswitch.goff) cross=2
+meas tran cross_on_v find v(xswitch.xa7.gon) when v(xswitch.xa7.gon)=v(xswitch.xa7.goff) cross=1
+meas tran cross_off_v find v(xswitch.xa7.gon) when v(xswitch.xa7.gon)=v(xswitch.xa7.goff) cross=2
+meas tran lsb_cross_on_v find v(xlsbswitch.xa0.gon) when v(xlsbswitch.xa0.gon)=v(xlsbswitch.xa0.goff) cross=1
+meas tran lsb_cross_off_v find v(xlsbswitch.xa0.gon) when v(xlsbswitch.xa0.gon)=v(xlsbswitch.xa0.goff) cross=2
 
 * Find the lowest voltage of the shared source node, which both-off would pull down.
 meas tran d_min_v min v(d) from=15n to=120n
