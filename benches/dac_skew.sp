@@ -41,7 +41,7 @@ vb7 b7 0 0
 xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout dump vdd 0 pendith_dac
 
 .control
-save i(vout) v(xdac.da0) v(xdac.da7) v(xdac.xswitches.xa7.gon) v(xdac.xswitches.xa7.goff)
+save i(vout) v(xdac.da0) v(xdac.da7)
 tran 10p 220n 0 20p
 let iout_ua = -i(vout)*1e6
 meas tran off_ua find iout_ua at=19n
@@ -58,8 +58,10 @@ meas tran lsb_half_time when iout_ua=lsb_half cross=last from=20n to=115n
 meas tran msb_half_time when iout_ua=msb_half cross=last from=120n to=215n
 let lsb_delay_ns = (lsb_half_time - 20n)*1e9
 let msb_delay_ns = (msb_half_time - 120n)*1e9
-let skew_ns = msb_delay_ns - lsb_delay_ns
-print lsb_delay_ns msb_delay_ns skew_ns
+* Judge the size of the skew, since the drawn switches can make bit 7 the earlier one.
+let msb_lag_ns = msb_delay_ns - lsb_delay_ns
+let skew_ns = abs(msb_lag_ns)
+print lsb_delay_ns msb_delay_ns msb_lag_ns skew_ns
 meas tran lsb_first_time when iout_ua=lsb_half cross=1 from=20n to=115n
 meas tran msb_first_time when iout_ua=msb_half cross=1 from=120n to=215n
 let first_skew_ns = (msb_first_time - 120n - lsb_first_time + 20n)*1e9
@@ -75,8 +77,6 @@ meas tran da7_final_v find v(xdac.da7) at=215n
 let da7_dip_mv = (da7_final_v - da7_min_v)*1e3
 print da7_dip_mv
 
-* Take the gate voltage of bit 7 where its two gates cross.
-meas tran msb_cross_v find v(xdac.xswitches.xa7.gon) when v(xdac.xswitches.xa7.gon)=v(xdac.xswitches.xa7.goff) cross=1 from=120n to=125n
 .endc
 
 .end
