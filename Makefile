@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
+.PHONY: all flow logic layout layout-array layout-switches layout-rf layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
 
 all: logic
 
@@ -18,18 +18,22 @@ flow:
 logic:
 	bash scripts/logic/build.sh
 
-# Draw the unit array from the kit's PCells
-layout: layout-rf
+# Draw the drawn blocks from the kit's PCells
+layout: layout-array layout-switches layout-rf
+
+layout-array:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py
 
-# Draw the TIA's feedback resistor
-.PHONY: layout-rf
+layout-switches:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/switches.py
+
 layout-rf:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/rf.py
 
 # Redraw the committed pictures of the drawn blocks in doc/
 layout-picture:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py --picture
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/switches.py --picture
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/rf.py --picture
 
 # Count the units of every bit line in the drawn array's extraction
