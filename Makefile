@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
+.PHONY: all flow logic layout layout-opamp layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
 
 all: logic
 
@@ -19,12 +19,17 @@ logic:
 	bash scripts/logic/build.sh
 
 # Draw the unit array from the kit's PCells
-layout:
+layout: layout-opamp
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py
+
+# Draw both op-amp variants
+layout-opamp:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/opamp.py
 
 # Redraw the committed picture of the array, doc/pendith_array.png
 layout-picture:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py --picture
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/opamp.py --picture
 
 # Count the units of every bit line in the drawn array's extraction
 units: layout

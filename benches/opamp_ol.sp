@@ -14,16 +14,16 @@ XMB vbamp vbamp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 * The 1 GH choke closes the loop at DC only, so the operating point is the follower's.
 VIN in 0 dc {vcmin} ac 1
 RIN in inp 1k
-XOL inp inn out vbamp vdd 0 pendith_opamp cc=3p rz=2.7k
+XOL inp inn out vbamp vdd 0 pendith_opamp_filter
 LFB out inn 1e9
 CFB inn 0 1
 CL out 0 10p
 RL out 0 100k
 
-* follower sourcing 300 uA
+* follower sourcing 300 uA, as the dump follower does on the same op-amp
 VFOL fin 0 dc {vcmin}
 RFIN fin fp 1k
-XFOL fp fout fout vbamp vdd 0 pendith_opamp cc=3p rz=2.7k
+XFOL fp fout fout vbamp vdd 0 pendith_opamp_filter
 ISRC fout 0 300u
 
 .control

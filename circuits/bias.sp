@@ -8,7 +8,8 @@ xrefc iref iref vbu vss sg13_lv_nmos w=4u l=1u ng=1 m=2
 
 * Sink 5 uA through a cascoded half-size copy into the PMOS mirror.
 xsink sinkd vbu vss vss sg13_lv_nmos w=1.5u l=12u ng=1 m=10
-xsinkc pgate iref sinkd vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+* The short cascode has a higher Vt, which gives it 60 mV over Vdsat at ss, 1.08 V and leaves the lower device 70 mV at ff.
+xsinkc pgate iref sinkd vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 xpmirror vbamp pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 
