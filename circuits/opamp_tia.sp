@@ -24,9 +24,10 @@ XM6 out n2 vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80
 XM7 out vbamp vss vss sg13_lv_nmos w=120u l=1u ng=60
 
 * compensation
-* 2.0 pF and 2 kohm put the loop near 68 degrees at tt with the filter input as load.
+* 2.4 pF and 2.7 kohm keep the loop above 60 degrees at code 510 and the fast corner once drawn.
+* The drawing adds about 70 fF from n2 to out that bypasses Rz, which cost 2.0 pF and 2 kohm 7 degrees there.
 * Rz is a 1 um rppd strip of 260 ohm a square with about 35 ohm at each head.
-XRZ n2 nz vss rppd w=1u l=7.465u b=0
-XCC nz out cap_cmim w=36.515u l=36.515u
+XRZ n2 nz vss rppd w=1u l=10.175u b=0
+XCC nz out cap_cmim w=40u l=40u
 
 .ends pendith_opamp_tia

@@ -24,7 +24,7 @@ VARIANTS = {
         "tail": (2.0, 1.0, 4),
         "output": (5.0, 0.5, 80),
         "sink": (2.0, 1.0, 60),
-        "rz_length": 7.465, "cc_side": 36.515,
+        "rz_length": 10.175, "cc_side": 40.0,
     },
     "filter": {
         "pair": (6.0, 2.0, 1), "pair_cells": 2,
