@@ -233,9 +233,7 @@ def draw(variant):
         nets = ("vdd", "n1", "n1") if side == "a" else ("vdd", "n2", "n1")
         x = drawing.device(load, x, pmos_y, nets, pmos_tracks, f"load {side}") + CELL_GAP
     x += GROUP_GAP - CELL_GAP
-    x = drawing.device(output, x, pmos_y, ("vdd", "out", "n2"), pmos_tracks, "output") + GROUP_GAP
-
-    pmos_right = x - GROUP_GAP
+    pmos_right = drawing.device(output, x, pmos_y, ("vdd", "out", "n2"), pmos_tracks, "output")
 
     # Tie the substrate under the NMOS row and the well over the PMOS row, along their whole length
     # Every active area must lie within 20 um of a tie (LU.a, LU.b), which one strip a row meets.
