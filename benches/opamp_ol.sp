@@ -20,10 +20,10 @@ CFB inn 0 1
 CL out 0 10p
 RL out 0 100k
 
-* follower sourcing 300 uA, as the dump follower does on the same op-amp
+* dump follower sourcing 300 uA
 VFOL fin 0 dc {vcmin}
 RFIN fin fp 1k
-XFOL fp fout fout vbamp vdd 0 pendith_opamp_filter
+XFOL fp fout fout vbamp vdd 0 pendith_opamp_dump
 ISRC fout 0 300u
 
 .control

@@ -2,7 +2,7 @@
 
 * Loop body with the op-amp output on its own port, so a testbench can break the loop there.
 .subckt pendith_dump_loop vcm dump drive vbamp vdd vss
-xamp vcm dump drive vbamp vdd vss pendith_opamp_filter
+xamp vcm dump drive vbamp vdd vss pendith_opamp_dump
 
 * 5 pF holds the node through each clock's current step and keeps the output pole clear of the loop's crossover when the follower sources little.
 xhold dump vss cap_cmim w=57.7u l=57.7u

@@ -141,7 +141,7 @@ def test_levels_lose_their_includes(tmp_path):
     assert not [line for line in text.splitlines() if line.lower().startswith(".include")]
     for name in ("pendith_dac", "pendith_tia", "pendith_filter", "pendith_dump", "pendith_core"):
         assert f".subckt {name} " in text
-    for leaf in ("pendith_array", "pendith_switch", "pendith_bias", "pendith_opamp_tia", "pendith_opamp_filter"):
+    for leaf in ("pendith_array", "pendith_switch", "pendith_bias", "pendith_opamp_tia", "pendith_opamp_filter", "pendith_opamp_dump"):
         assert f".subckt {leaf} " not in text
 
 

@@ -34,6 +34,14 @@ VARIANTS = {
         "sink": (2.0, 1.0, 10),
         "rz_length": 30.685, "cc_side": 38.3,
     },
+    "dump": {
+        "pair": (10.0, 4.0, 2), "pair_cells": 4,
+        "load": (5.0, 2.0, 2), "load_cells": 4,
+        "tail": (2.0, 1.0, 4),
+        "output": (5.0, 0.5, 40),
+        "sink": (2.0, 1.0, 10),
+        "rz_length": 14.045, "cc_side": 44.72,
+    },
 }
 
 # Layers (GDS layer, datatype)
