@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-array layout-switches layout-rf layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
+.PHONY: all flow logic layout layout-array layout-switches layout-rf layout-opamp layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
 
 all: logic
 
@@ -19,13 +19,17 @@ logic:
 	bash scripts/logic/build.sh
 
 # Draw the drawn blocks from the kit's PCells
-layout: layout-array layout-switches layout-rf
+layout: layout-array layout-switches layout-opamp layout-rf
 
 layout-array:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py
 
 layout-switches:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/switches.py
+
+# Draw the three op-amp variants
+layout-opamp:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/opamp.py
 
 layout-rf:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/rf.py
@@ -34,6 +38,7 @@ layout-rf:
 layout-picture:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/array.py --picture
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/switches.py --picture
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/opamp.py --picture
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout/rf.py --picture
 
 # Count the units of every bit line in the drawn array's extraction
