@@ -69,19 +69,27 @@ dither: logic layout
 	signoff sim $(SIGNOFF_CONFIG) dither_charge --corner tt,slow,fast -j 3
 
 # Run every check of every configuration
-# The configurations run side by side, because the array's own run is short
-# and would otherwise leave cores idle at the end of the main run.
-ARRAY_JOBS := $(shell [ $(JOBS) -gt 4 ] && echo 2 || echo 1)
+# The drawn blocks' own configurations run one after another beside the main one,
+# because each is short and would otherwise leave cores idle at the end of the main run.
+ANALOG_CONFIGS := signoff/pendith_array.toml signoff/pendith_switches.toml signoff/pendith_opamp_tia.toml \
+	signoff/pendith_opamp_filter.toml signoff/pendith_opamp_dump.toml signoff/pendith_rf.toml
+ANALOG_JOBS := $(shell [ $(JOBS) -gt 4 ] && echo 2 || echo 1)
 signoff: logic layout
 	@mkdir -p build
-	@echo "signoff run signoff/pendith_array.toml -j $(ARRAY_JOBS), log in build/signoff_array.log"
-	@signoff run signoff/pendith_array.toml -j $(ARRAY_JOBS) > build/signoff_array.log 2>&1 & array=$$!; \
+	@( status=0; for config in $(ANALOG_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config -j $(ANALOG_JOBS), log in build/signoff_$$name.log"; \
+		signoff run $$config -j $(ANALOG_JOBS) > build/signoff_$$name.log 2>&1 || status=1; \
+	done; exit $$status ) & analog=$$!; \
 		echo "signoff run $(SIGNOFF_CONFIG) -j $(JOBS)"; \
 		signoff run $(SIGNOFF_CONFIG) -j $(JOBS); main_status=$$?; \
-		wait $$array; array_status=$$?; \
-		echo "signoff run signoff/pendith_array.toml"; cat build/signoff_array.log; \
-		echo "signoff: pendith exit $$main_status, pendith_array exit $$array_status"; \
-		[ $$main_status -eq 0 ] && [ $$array_status -eq 0 ]
+		wait $$analog; analog_status=$$?; \
+		for config in $(ANALOG_CONFIGS); do \
+			name=$$(basename $$config .toml); \
+			echo "signoff run $$config"; cat build/signoff_$$name.log; \
+		done; \
+		echo "signoff: pendith exit $$main_status, drawn blocks exit $$analog_status"; \
+		[ $$main_status -eq 0 ] && [ $$analog_status -eq 0 ]
 
 # Judge the dither gain on the seed worst without dither, from the last sign-off run
 thd-gain:
@@ -103,5 +111,5 @@ CROSSINGS_BENCHES := bias_op array_dc switch_tran opamp_ol tia_ac filter_ac dump
 CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings
-crossings: logic
+crossings: logic layout
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j $(CROSSINGS_JOBS)

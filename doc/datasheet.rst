@@ -490,10 +490,81 @@ In one run of the same deck at the typical corner, made before the TIA's output 
 Layout
 ------
 
-Only the unit array is drawn. Its 2 x 255 units and a ring of dummies are placed on one grid with a common centroid for each bit of each channel, and the two channels alternate, so a linear gradient moves both alike. The array passes the kit's DRC deck with zero errors and matches its schematic in LVS. The sign-off DRC leaves out the antenna rules, and the density rules on a cell that is not a finished tile, so neither has been checked on the array. LVS allows 1 % in the size of merged parallel devices, so a project test counts the units on every bit line of the extracted netlist. Every bench that contains the array simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, and the logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance.
+The blocks nearest the signal are drawn, each by its own short KLayout script from the kit's device cells (``make layout``), and each is a leaf cell with its own sign-off configuration. Every bench that contains a drawn block simulates its extraction (capacitance only). The bias, the filter's resistors and capacitors, the dump node's hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks and from the flip-flops to the switch block. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance. The blocks are not yet placed together, so the core has no drawn outline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Cell
+     - Area (um2)
+     - Drawing
+   * - pendith_array
+     - 116280
+     - 2 x 255 units and a ring of dummies on one grid, a common centroid for each bit of each channel, the two channels alternating. vss has a Metal3 mesh over every row and column.
+   * - pendith_switches
+     - 8403
+     - 16 slices of identical column places beside the array's bit lines, channel A and B of each bit a mirrored pair, so every bit sees the same gate wiring.
+   * - pendith_opamp_tia
+     - 15180
+     - Pair and load split into cells placed A B B A A B B A, with a dummy at each end of the pair. Cc is one MIM plate and Rz one rppd strip.
+   * - pendith_opamp_filter
+     - 23011
+     - As the TIA's, with the filter's sizes.
+   * - pendith_opamp_dump
+     - 12186
+     - As the TIA's, with the dump follower's sizes.
+   * - pendith_rf
+     - 105
+     - One rppd strip between two dummy strips of its own size, the dummies' heads tied to the substrate.
+
+The drawn cells add up to about 175,200 um2. Each area is the one that the sign-off prints for the cell (CELL.area_um2), in the run of its own configuration.
+
+Each cell passes the kit's DRC deck with zero errors and matches its schematic in LVS. The sign-off DRC leaves out the antenna rules, and the density rules on a cell that is not a finished tile, so neither has been checked on any drawn cell. LVS allows 1 % in the size of merged parallel devices, so a project test counts the units on every bit line of the extracted array. Each configuration has one row on its block alone and one planted layout slip that it catches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Configuration
+     - Row
+     - Planted slip, and what catches it
+   * - pendith_array
+     - array_inl, at most 1.0 LSB over 20 seeds
+     - a bit-7 unit's drain strapped to the db7 line, LVS
+   * - pendith_switches
+     - switches_skew, bit 7 against bit 0, at most 0.2 ns
+     - the drivers of bit 3 of channel B drawn to the wrong switches, LVS
+   * - pendith_opamp_tia
+     - opamp_tia_pm, follower with 2.5 pF, at least 60 degrees
+     - one pair cell's drain on n2 in place of n1, LVS
+   * - pendith_opamp_filter
+     - opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 degrees
+     - a Metal3 strap across Rz, LVS
+   * - pendith_opamp_dump
+     - opamp_dump_pm, follower with the 5 pF hold capacitor, at least 60 degrees
+     - a Metal3 strap across Rz, LVS
+   * - pendith_rf
+     - rf, the drawn strip within 1 % of the kit strip of the gain budget's size
+     - the strip drawn 8.38 um long in place of 8.83 um, the row rf (and LVS)
 
 .. image:: pendith_array.png
    :width: 60 %
+
+.. image:: pendith_switches.png
+   :width: 30 %
+
+.. image:: pendith_opamp_tia.png
+   :width: 60 %
+
+.. image:: pendith_opamp_filter.png
+   :width: 60 %
+
+.. image:: pendith_opamp_dump.png
+   :width: 60 %
+
+.. image:: pendith_rf.png
+   :width: 25 %
 
 Not characterised
 -----------------
@@ -504,7 +575,7 @@ The following have not been run, or have been run only in part, and you should n
 - The loop margins, THD and residual at reference currents other than 10 uA, and at codes with dither on outside 127 to 383.
 - Supply rejection. Every bench but whole_mid feeds vdd through 1 ohm with 200 pF at the pin, and whole_mid runs from an ideal supply.
 - The transistor THD at any tone but the plain 50 kHz test tone, and the transistor THD with mismatch, which the model carries instead.
-- Every block but the unit array in layout. Those blocks are schematics with estimated wire loads, and the array's DRC leaves out the antenna and density rules.
+- The bias, the filter's passives and the dump node's hold capacitor in layout, and the drawn blocks placed together. The drawn cells' DRC leaves out the antenna and density rules, and their rows were run without mismatch except the array's.
 - Timing of the logic at corners other than the kit's slow and fast Liberty corners, and gate-level races, because the gate-level runs in Icarus use cell models with no delays.
 
 Open items

@@ -767,3 +767,38 @@ Midscale bench stops again after the filter resize
 --------------------------------------------------
 
 In the CI run of commit 99be018, whole_mid stopped at tt with 'timestep too small' at 1.03 us, naming the node _117_ of the logic, while slow and fast ran. The same deck had run at tt before the filter op-amp was resized. Runs of copies of the deck at tt by ``signoff sim``: rshunt = 1e10 stopped at 1.47 us (node _117_), and a maximum step of 1.5 ns at 1.91 us (node clk). A maximum step of 1 ns ran (residual 0.011 LSB) at about twice the CPU. Clock edges of 2 ns in place of 1 ns, with the 2 ns step, ran at all three corners: residual 0.014, 0.015 and 0.012 LSB, power 1.010, 0.861 and 1.137 mW at tt, slow and fast. A 2 ns edge is still a real clock edge from the SoC, so the bench now uses it.
+
+Switch block on its first drawing
+---------------------------------
+
+The first drawing of the switch block failed the kit's DRC in three ways. The 0.29 um via pads were under the minimum area of Metal1 and Metal2 on their own, so the pads are now 0.31 um on Metal1 and 0.39 um on Metal2. The middle of a 2.525 um finger (1.2625 um) fell off the 5 nm grid, so the drain strap's height is snapped to the grid. Pads overhanging 0.3 um wires of the same net made notches, so drain straps and gate joins are now as wide as the pads, and for fingers under 0.3 um the gate strap is 0.03 um higher, clear of the drain pad.
+
+Skew bench on the extracted switches
+------------------------------------
+
+With the switch block extracted, dac_skew stopped with 'vector xdac.xswitches.xa7.goff is not available', because the flat extraction names that net xa7_goff. The bench's record of the gate voltage at the crossing of bit 7 used it and no row did, so the record was dropped. The drawn bit 7 also switches before bit 0 (a signed lag of -0.021, -0.048 and -0.010 ns at tt, slow and fast), and signoff refuses a figure that meets a lone maximum only by being negative. The bench now prints the signed lag as msb_lag_ns and judges its magnitude as skew_ns.
+
+TIA op-amp margin once drawn
+----------------------------
+
+The TIA op-amp drawn with the schematic's 2 pF and 2 kohm read pm_tia 57.9 degrees at the fast corner (tia_ac with the op-amp extracted). The drawing adds about 70 fF from n2 to out, which bypasses Rz. The cell now has 2.4 pF and 2.7 kohm, and pm_tia reads 71.4, 77.0 and 67.2 degrees at tt, slow and fast with the op-amp extracted.
+
+Dump follower on the filter op-amp
+----------------------------------
+
+The dump follower was first moved onto the filter's op-amp cell, and pm_dump was met (77.6, 78.3 and 71.4 degrees at tt, slow and fast). Its input sits at vcm, though, so the filter cell's long tail was 38 mV below Vdsat at the slow corner. The follower has its own cell, pendith_opamp_dump, with the default pair and an 80 mV tail margin at slow. Drawn with 2.7 kohm, it read pm_dump 61.7 degrees at fast, so its Rz is 3.7 kohm (67.4 degrees).
+
+Filter op-amp sizes in the drawing
+----------------------------------
+
+Two changes to the filter op-amp were tried while it was drawn, and both were undone (filter_tone and filter_ac at tt). A pair of 80u/4u gave HD2 of -72.8 dBc, pm_filter 62.5 degrees and f3db 138 kHz, because its gate is part of C2 and changes with the common mode. A tail of 8u/1u or 16u/2u gave HD2 of -82.3 dBc and filter_track 0.31 to 0.42 LSB, because its output resistance is too low. The cell keeps the 12u/2u pair and the 32u/8u tail. That tail is 36 mV below Vdsat at code 0 at the slow corner (247 mV above it at code 510), and the filter's rows are met there. It stays an open margin in the design review.
+
+Op-amp cells on their first drawing
+-----------------------------------
+
+The first drawing of the op-amps failed the kit's DRC on latch-up (LU.a and LU.b, no substrate tie within 20 um), on the kit's ntap1 cell (NBL.a), on pins outside their tracks (Pin.f_M2), on an off-grid TopVia1 stack and on overlapping Via1. Each row of devices now has a tie strip along it, the n-well tie is a drawn strip, the pins lie inside their tracks, the MIM plate's centre is snapped to the grid, and the extra tie vias are removed.
+
+Bias cascode headroom
+---------------------
+
+The cascode of the bias's 5 uA sink had 14 mV over Vdsat at the slow corner. Resizing it only trades margin between the cascode at ss and the device below it at ff, and 2u/0.5u (from 4u/1u) balances them: 60 mV at slow for the cascode and 70 mV at fast for the device below it (101 mV before). The array's unit current is unchanged (0.513, 0.503 and 0.522 uA at tt, slow and fast in bias_op), and the op-amps' bias copy falls by about 1 %.

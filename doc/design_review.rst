@@ -30,8 +30,8 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - R4
      - One compensation for both loops leaves the TIA loop with so much margin that a shorted nulling resistor is not seen, and can cost the TIA loop at code 510.
      - Serious
-     - The Miller capacitor and nulling resistor are instance parameters of ``pendith_opamp``, set for each loop. tia_ac runs at codes 0 and 510 and reports the worse. filter_ac carries the rated load.
-     - tia_ac and filter_ac at every corner, and the fault entry filter_nulling_short, which fails pm_filter at each corner (44.7, 43.3 and 46.7 degrees at tt, slow and fast, with the filter op-amp's present sizes)
+     - Each loop has its own drawn op-amp cell (TIA, filter and dump follower), with its own Miller capacitor and nulling resistor. tia_ac runs at codes 0 and 510 and reports the worse. filter_ac carries the rated load.
+     - tia_ac and filter_ac at every corner with the op-amps extracted. The filter op-amp's own configuration plants a Metal3 strap across its drawn Rz and catches it in LVS. The former schematic fault, which set rz = 0 on the filter's instance, failed pm_filter at each corner (44.7, 43.3 and 46.7 degrees) and reaches no drawn op-amp any more.
    * - R5
      - The CI time was underestimated, mainly the filter settling of the tone bench and the device count of the midscale bench.
      - Serious
@@ -172,17 +172,17 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Bit 7 switched 0.33 ns after bit 0 at tt and 0.46 ns at slow, against 0.2 ns. The first crossing of half the bit current was a kick through the gate-drain capacitance, the split stage was one size for every bit, and the long pull-down of the gate driver held the bit-7 crossing late.
      - Minor
      - The switch driver has a buffer stage scaled with the bit and short pull-downs, and both skew benches time each bit at its last crossing of half its current.
-     - The project row bit_skew (dac_skew, extracted array) at every corner, switch_tran and dac_skew at the crossings
+     - The project row bit_skew (dac_skew, extracted array and switch block) at every corner, the switch block's own row switches_skew, and switch_tran at the crossings
    * - m16
      - Each row's vss strap of the array is one Metal2 line, with 2.7 mV of drop and a 2.5 % gain error that C-only extraction can't show.
      - Minor
-     - None yet. The strap is widened into a mesh when the switches are drawn beside the array.
-     - Not covered yet
+     - Each row's vss track has a 1 um Metal3 strap over it, joined by a 1 um Metal3 strap over every column, and the left vss spine is 2 um wide. The worst drop, estimated by hand from the sheet resistance, is about 0.65 mV.
+     - The array's own DRC and LVS, and array_inl on the extracted array (C-only extraction still shows no drop)
    * - m17
      - The op-amp's tail device has 38 mV and the bias cascode 14 mV over Vdsat at slow.
      - Minor
-     - None yet. They are widened or rebiased when the op-amp is drawn.
-     - Not covered yet
+     - The TIA and dump op-amps have an 80 mV tail margin at slow, and the bias cascode 60 mV (2u/0.5u). The filter op-amp's long tail, which its HD2 and tracking need, sits 36 mV below Vdsat at code 0 at slow and stays open.
+     - bias_op and an operating point of each op-amp by hand at slow. Open for the filter op-amp's tail
    * - m18
      - Every bench's supply was ideal, and the reference pin's compliance was not stated.
      - Minor
@@ -233,4 +233,4 @@ The margins that R4 asks for, from the CI run of the merged design (schematic wi
      - 76.9
      - 68.0
 
-With the filter's nulling resistor shorted (the patch of the fault entry filter_nulling_short, applied to a copy), filter_ac read 44.7, 43.3 and 46.7 degrees at tt, slow and fast, each by ``signoff sim signoff/pendith.toml filter_ac --corner CORNER`` in that copy. The CI run's fault stage catches it again at every corner.
+With the filter's nulling resistor shorted on the schematic, before the op-amps were drawn, filter_ac read 44.7, 43.3 and 46.7 degrees at tt, slow and fast, each by ``signoff sim signoff/pendith.toml filter_ac --corner CORNER`` on a patched copy. The op-amp is now a drawn cell, so that fault is planted in its layout script and caught by the cell's own LVS.

@@ -94,7 +94,7 @@ Run the project's own tests (the measurement scripts, the model, the logic netli
 make test
 ```
 
-`make signoff` runs `signoff run` on the two configurations side by side (signoff/pendith.toml and the array's own signoff/pendith_array.toml), and `.ci/run` does all of it from a clean clone. `make layout` draws the array into build/layout, `make units` counts its units in the extracted netlist, and `make layout-picture` redraws doc/pendith_array.png from the GDS. `make flow` runs the logic's flow alone into build/flow, `make thd-gain` judges the dither gain on the last sign-off run, and `make plots` redraws the datasheet's curves in doc/plots from it. `make dither`, `make drift` and `make crossings` run the benches that stay out of CI, and the benches iref_range, startup, dac_glitch and noise_out run by `signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`. `make pending` prints the open items.
+`make signoff` runs `signoff run` on the main configuration, signoff/pendith.toml, and beside it, one after another, on the drawn blocks' own configurations (signoff/pendith_array.toml, pendith_switches.toml, pendith_opamp_tia.toml, pendith_opamp_filter.toml, pendith_opamp_dump.toml and pendith_rf.toml). `.ci/run` does all of it from a clean clone. `make layout` draws every drawn block into build/layout (`make layout-array`, `layout-switches`, `layout-opamp` and `layout-rf` draw one each), `make units` counts the array's units in the extracted netlist, and `make layout-picture` redraws the blocks' pictures in doc/ from their GDS. `make flow` runs the logic's flow alone into build/flow, `make thd-gain` judges the dither gain on the last sign-off run, and `make plots` redraws the datasheet's curves in doc/plots from it. `make dither`, `make drift` and `make crossings` run the benches that stay out of CI, and the benches iref_range, startup, dac_glitch and noise_out run by `signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`. `make pending` prints the open items.
 
 ## Layout of the repository
 
@@ -104,10 +104,10 @@ make test
 | rtl/ | the dither generator and code splitter in SystemVerilog |
 | model/ | the real-number model and its testbench, in SystemVerilog |
 | benches/ | ngspice decks, and the d_cosim wrappers in benches/cosim/ |
-| scripts/ | the logic build and its flow (scripts/flow/), the array's layout script (scripts/layout/array.py), the model's block runs and benches (scripts/model/), the INL, THD, residual and power measurements, the dither gain check and the datasheet's plot script |
+| scripts/ | the logic build and its flow (scripts/flow/), the layout scripts of the drawn blocks (scripts/layout/), the model's block runs and benches (scripts/model/), the INL, THD, residual and power measurements, the dither gain check and the datasheet's plot script |
 | signoff/ | the sign-off configurations, the locked limits, the pending list, and the crossings configuration in signoff/crossings/ |
 | tests/ | tests of the scripts, the logic testbench in tests/logic/, test inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the datasheet with its curves in doc/plots, the design review table, the design notes and the array's picture, which `make layout-picture` writes |
+| doc/ | the datasheet with its curves in doc/plots, the design review table, the design notes and the drawn blocks' pictures, which `make layout-picture` writes |
 
 ## CI time
 
