@@ -9,9 +9,10 @@ ireference 0 iref 10u
 rreference iref 0 10meg
 creference iref 0 1p
 
-* Clock at 16 MHz with 2 ns edges
-* With 1 ns edges ngspice stopped inside a clock edge at tt once the filter op-amp was resized (design notes).
-vclock clock_source 0 pulse(0 {vdd} 31.25n 2n 2n 29.25n 62.5n)
+* Clock at 16 MHz with 1 ns edges
+* ngspice stops inside a clock edge of the routed logic at one corner or another as the core changes,
+* and with the drawn core these edges ran where 2 ns edges stopped at slow (design notes).
+vclock clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
 
 * Load the clock pin with the wire from the SoC's clock driver

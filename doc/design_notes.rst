@@ -802,3 +802,13 @@ Bias cascode headroom
 ---------------------
 
 The cascode of the bias's 5 uA sink had 14 mV over Vdsat at the slow corner. Resizing it only trades margin between the cascode at ss and the device below it at ff, and 2u/0.5u (from 4u/1u) balances them: 60 mV at slow for the cascode and 70 mV at fast for the device below it (101 mV before). The array's unit current is unchanged (0.513, 0.503 and 0.522 uA at tt, slow and fast in bias_op), and the op-amps' bias copy falls by about 1 %.
+
+Drawn op-amps slow every bench that holds them
+----------------------------------------------
+
+The C-only extraction makes each gate finger its own device, so the drawn op-amps hold 180, 176 and 90 devices in the TIA, filter and dump cells, against about 15 instances in the schematic. whole_tone, whose logic runs in d_cosim, took about 17 minutes a corner in place of about 7, and the model's block runs slowed with it. A drawing with fewer, wider fingers (61, 57 and 42 devices, total sizes unchanged) met every loop row, but its output sinks and the filter's tail had 10 um and 8 um fingers where the bias unit that they mirror has one 2 um finger. The narrow-width effect then raised their currents, and whole_mid read 156 uA more supply current at fast and 225 uA more at slow. That drawing was withdrawn. Mirror devices must keep the finger width of their reference, so only the PMOS output sources and the loads could take wider fingers, and that is left for the next drawing of the op-amps. On the way, 20 um PMOS fingers failed latch-up rule LU.a (the lower end of the row 21.3 um from the well tie above it), and the dump cell's substrate tie failed Cnt.c where its last contact sat 0.01 um from the strip's end.
+
+Midscale bench with the drawn core
+----------------------------------
+
+With the drawn core, whole_mid again stopped with 'timestep too small' inside a clock edge of the routed logic. With the clock's 2 ns edges it ran at tt and fast (residual 0.0074 and 0.0055 LSB) and stopped at slow at 1.34 us (node _117_). Copies of the slow deck, each run once by hand with ngspice: 1 ns edges ran the 3 us (residual 0.0066 LSB, and 0.0062 at tt); a tanh-shaped clock with the 2 ns edge rate stopped at 0.37 us (and at 1.25 us at tt); itl4 = 50 stopped at 1.34 us; vntol = 1e-7 V with abstol = 1e-13 A stopped at 0.16 us; rshunt = 1e10 stopped at 0.66 us; method = trap stopped at tt at 1.72 us. With the op-amps of wider fingers (above), 2 ns edges stopped at tt at 2.84 us and 1 ns edges at tt at 1.97 us. whole_mid now uses 1 ns edges. The stops move with every change of the core, so the bench stays fragile, and whole_mid at about 26 minutes a corner sets the CI time.

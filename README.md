@@ -68,6 +68,21 @@ The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that
 
 The offset and gain error come from the agreement bench's transistor run, the DNL from the same bit currents as the inl row, and the others from `signoff sim signoff/pendith.toml BENCH` on the same circuits (schematic with the extracted array). The gain error follows the rppd of Rf and the unit current over the corners, since the reference is a fixed 10 uA.
 
+## Drawn blocks
+
+The blocks nearest the signal are drawn by short KLayout scripts from the kit's device cells (`make layout`), each a leaf cell with its own configuration of kind analog. Every bench of the main configuration that holds a drawn block simulates its C-only extraction. The bias, the filter's resistors and capacitors, the dump node's hold capacitor and the wiring between blocks are still schematics, and the blocks are not yet placed together.
+
+| Cell | Area (um2) | Own row | tt | slow | fast | Planted slip, caught by |
+|---|---|---|---|---|---|---|
+| pendith_array | 116280 | array_inl, at most 1.0 LSB over 20 seeds | @array@ | a unit's drain on the db7 line, LVS |
+| pendith_switches | 8403 | switches_skew, at most 0.2 ns | @switches@ | bit 3 of channel B's drivers on the wrong switches, LVS |
+| pendith_opamp_tia | 15180 | opamp_tia_pm, follower with 2.5 pF, at least 60 deg | @tia@ | one pair drain on n2, LVS |
+| pendith_opamp_filter | 23011 | opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 deg | @filter@ | a Metal3 strap across Rz, LVS |
+| pendith_opamp_dump | 12186 | opamp_dump_pm, follower with 5 pF, at least 60 deg | @dump@ | a Metal3 strap across Rz, LVS |
+| pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | @rf@ | the strip 8.38 um long in place of 8.83 um, the row rf |
+
+The drawn cells add up to about 175,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
+
 ## Release
 
 Only SIGNOFF PASS is signed off. The main configuration ends SIGNOFF OPEN, so no release can be cut. signoff/pending holds two items that start with 'tool:' and one of the project's own:
