@@ -19,54 +19,56 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 99be018, 8 cores, empty HOME), except residual and power, made by `signoff run signoff/pendith.toml` and `signoff run signoff/pendith_array.toml`. In that run whole_mid stopped with 'timestep too small' inside a clock edge at tt, so residual and power were not measured there. The bench's clock now has 2 ns edges, and residual and power come from `signoff sim` of that deck at each corner on the same circuits. No full CI run of the final commit was made in this session. The unit array is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction. The other analog blocks are schematics with estimated wire loads. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_mid runs it on transistors, and whole_tone runs it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs at the same corner and seed. The datasheet, doc/datasheet.rst, gives the same figures as a user guide.
+Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 64ffc2d, 8 cores, empty HOME). The unit array, the switch block, the three op-amps and Rf are drawn and extracted (capacitance only), and every bench that holds them simulates the extraction. The bias, the filter's passives, the hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks. In the From column, "drawn core" means all of the drawn blocks that the bench holds. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_mid runs it on transistors, and whole_tone runs it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs on the drawn core at the same corner and seed. The datasheet, doc/datasheet.rst, gives the same figures as a user guide.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
-| thd: dithered THD of the 50 kHz tone, worst of 20 seeds | at most -56 dBc | -77.2 | -76.5 | -75.9 | model | model, extracted bit currents |
-| thd_stretch: the same figure against the stretch goal | at most -62 dBc | -77.2 | -76.5 | -75.9 | model | model, extracted bit currents |
-| thd_plain: undithered THD, worst of 20 seeds (record) | none | -63.6 | -61.6 | -64.2 | model | model, extracted bit currents |
-| thd_gain on the seed worst without dither (`make thd-gain`) | at least 6 dB | 13.6 | 14.9 | 12.1 | model | model, extracted bit currents |
-| agreement: model against transistors, 16 codes from 127 to 383 | at most 0.25 LSB | 0.024 | 0.049 | 0.030 | agreement | model and extracted array |
-| bow: the same error less the line through its end codes (project row) | at most 0.1 LSB | 0.007 | 0.008 | 0.007 | agreement | model and extracted array |
-| filter_match: model's filter against the transistor filter, HD2 to HD5 above -90 dBc (project row) | at most 2 dB | 0.03 | 0 | 0 | agreement | model and schematic |
-| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -73.4 | -75.2 | -71.7 | whole_tone | extracted array, routed logic in d_cosim |
-| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.017 | 0.167 | 0.002 | whole_tone | extracted array, routed logic in d_cosim |
-| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.014 | 0.015 | 0.012 | whole_mid | extracted array, routed logic on transistors |
-| power: supply power with the dither running | at most 1.8 mW | 1.010 | 0.861 | 1.137 | whole_mid | extracted array, routed logic on transistors |
-| inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.277 | 0.358 | 0.229 | array_dc | extracted array |
-| array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | 0.264 | 0.285 | 0.225 | array_inl | extracted array |
-| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 68.6 | 73.6 | 65.2 | tia_ac | extracted array |
-| pm_filter: filter buffer loop, worse of codes 256 and 510 | at least 60 deg | 73.0 | 77.0 | 67.4 | filter_ac | extracted array |
-| f3db: filter -3 dB frequency | 110 to 200 kHz | 148.7 | 123.8 | 181.1 | filter_ac | extracted array |
-| filter_track: move of out - vtia between codes 256 and 510 (project row) | at most 0.5 LSB | 0.15 | 0.22 | 0.10 | filter_ac | extracted array |
-| filter_hd2: filter alone on a clean 50 kHz sine (stretch) | at most -85 dBc | -89.7 | -91.1 | -90.2 | filter_tone | schematic |
-| pm_dump: dump node follower loop (project row) | at least 60 deg | 72.8 | 76.9 | 68.0 | dump_ac | extracted array |
-| bit_skew: bit 7 against bit 0 at half current (project row) | at most 0.2 ns | 0.113 | 0.161 | 0.084 | dac_skew | extracted array |
+| thd: dithered THD of the 50 kHz tone, worst of 20 seeds | at most -56 dBc | -75.6 | -77.2 | -74.6 | model | model, block runs on the drawn core |
+| thd_stretch: the same figure against the stretch goal | at most -62 dBc | -75.6 | -77.2 | -74.6 | model | model, block runs on the drawn core |
+| thd_plain: undithered THD, worst of 20 seeds (record) | none | -64.4 | -65.9 | -64.1 | model | model, block runs on the drawn core |
+| thd_gain on the seed worst without dither (`make thd-gain`) | at least 6 dB | @g_tt@ | @g_slow@ | @g_fast@ | model | model, block runs on the drawn core |
+| agreement: model against transistors, 16 codes from 127 to 383 | at most 0.25 LSB | 0.023 | 0.046 | 0.029 | agreement | model and drawn core |
+| bow: the same error less the line through its end codes (project row) | at most 0.1 LSB | 0.007 | 0.005 | 0.006 | agreement | model and drawn core |
+| filter_match: model's filter against the transistor filter, HD2 to HD5 above -90 dBc (project row) | at most 2 dB | 0.03 | 0.03 | 0.03 | agreement | model and drawn filter op-amp |
+| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -73.1 | -74.8 | -71.4 | whole_tone | drawn core, routed logic in d_cosim |
+| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.016 | 0.018 | 0.003 | whole_tone | drawn core, routed logic in d_cosim |
+| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.006 | 0.007 | 0.005 | whole_mid | drawn core, routed logic on transistors |
+| power: supply power with the dither running | at most 1.8 mW | 1.001 | 0.858 | 1.160 | whole_mid | drawn core, routed logic on transistors |
+| inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.267 | 0.304 | 0.226 | array_dc | drawn array and switch block |
+| array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | 0.264 | 0.285 | 0.225 | array_inl | drawn array |
+| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 72.0 | 78.6 | 67.6 | tia_ac | drawn core |
+| pm_filter: filter buffer loop, worse of codes 256 and 510 | at least 60 deg | 70.8 | 74.5 | 65.8 | filter_ac | drawn core |
+| f3db: filter -3 dB frequency | 110 to 200 kHz | 148.6 | 123.7 | 181.0 | filter_ac | drawn core |
+| filter_track: move of out - vtia between codes 256 and 510 (project row) | at most 0.5 LSB | 0.14 | 0.22 | 0.10 | filter_ac | drawn core |
+| filter_hd2: filter alone on a clean 50 kHz sine (stretch) | at most -85 dBc | -88.9 | -90.4 | -89.1 | filter_tone | drawn filter op-amp |
+| pm_dump: dump node follower loop (project row) | at least 60 deg | 73.5 | 78.5 | 67.4 | dump_ac | drawn core |
+| bit_skew: bit 7 against bit 0 at half current (project row) | at most 0.2 ns | 0.021 | 0.048 | 0.010 | dac_skew | drawn array and switch block |
 | logic_bench, logic_reset: failures and unknown outputs of the logic testbench | 0 and 0 | 0 and 0 | | | logic_tb | RTL and routed netlist in Icarus |
 | flow_setup, flow_hold: worst slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 41.31 and 0.111 | | | logic_flow | routed logic |
 | flow_routing: routing and antenna violations | 0 | 0 | | | logic_flow | routed logic |
 
-The transistor tone's THD sits near its stimulus: the plain test tone (320 rounded codes a period) has a quantization floor of -73.5 dBc after the filter by itself (-72 dBc at fast), and its third harmonic, -74.2, -76.1 and -72.8 dBc at tt, slow and fast, is that floor. Its second harmonic reads -83.7, -83.8 and -80.8 dBc. The model carries the tone with a TPDF dither of 1 LSB, which turns the floor into noise.
+The drawn blocks' own rows are in the section "Drawn blocks" below. In the drawn switch block bit 7 switches before bit 0 (by 0.021, 0.048 and 0.010 ns), and dac_skew judges the magnitude.
 
-The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives 0.041, 0.112 and 0.026 LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.037, 0.029 and 0.046 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the shorted nulling resistor fails pm_filter, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. The array's own configuration passes DRC (zero errors in the kit's KLayout deck, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules), LVS and extraction, and its strapped-drain fault fails LVS. LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
+The transistor tone's THD sits near its stimulus: the plain test tone (320 rounded codes a period) has a quantization floor of -73.5 dBc after the filter by itself (-72 dBc at fast), and its third harmonic, -74.1, -75.6 and -72.7 dBc at tt, slow and fast, is that floor. Its second harmonic reads -81.9, -83.3 and -79.4 dBc. The model carries the tone with a TPDF dither of 1 LSB, which turns the floor into noise.
 
-The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that already sit near the test tone's quantization floor gain less than 6 dB (25 of 60 in this run, the least -1.8 dB). The specification holds the bar on the seed worst without dither, so the row stays open with a reason that starts with 'tool:', and `make thd-gain` (scripts/thd_gain.py), which CI runs after sign-off, reads signoff's spec/values.csv and judges that seed at each corner. It is seed 3 at every corner in this run.
+The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives 0.023, 0.016 and 0.021 LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.054, 0.038 and 0.070 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the filter's C1 tied to vss fails f3db, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. Each drawn block's own configuration passes DRC, LVS and extraction, and catches its own planted layout slip (section "Drawn blocks"). LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
+
+The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that already sit near the test tone's quantization floor gain less than 6 dB (32 of 60 in this run, the least 0.05 dB). The specification holds the bar on the seed worst without dither, so the row stays open with a reason that starts with 'tool:', and `make thd-gain` (scripts/thd_gain.py), which CI runs after sign-off, reads signoff's spec/values.csv and judges that seed at each corner. It is seed 3 at every corner in this run.
 
 ### Records outside CI
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Offset at code 0 against 0.46 x vdd | 0.74 mV | 0.73 mV | 0.89 mV | agreement, in CI |
-| Gain error of the 0 to 510 step against 510 x 0.5 uA x 1.18 kohm | 2.5 % | 9.9 % | -5.3 % | agreement, in CI |
-| DNL of each channel, worst of 20 seeds | 0.50 LSB | 0.71 LSB | 0.42 LSB | array_dc, in CI |
+| Offset at code 0 against 0.46 x vdd | 0.78 mV | 0.78 mV | 0.93 mV | agreement, in CI |
+| Gain error of the 0 to 510 step against 510 x 0.5 uA x 1.18 kohm | 2.5 % | 9.5 % | -5.3 % | agreement, in CI |
+| DNL of each channel, worst of 20 seeds | 0.50 LSB | 0.56 LSB | 0.43 LSB | array_dc, in CI |
 | Midscale mean against its settled value, from 2.5 to 4.5 us of the run (reset released at 0.1 us) | | +0.031 LSB | | mid_drift, `make drift` |
 | Midscale mean from 10.5 us on | | within 0.001 LSB | | mid_drift, `make drift` |
 | Dither shift of the mean TIA output | 0.059 LSB | 0.158 LSB | 0.071 LSB | dither_charge, `make dither` |
 | Output within 1 LSB after power-up | 9.3 us | 13.4 us | 9.4 us | startup |
 | Full scale against iref, 8 to 12 uA | within 0.6 % | within 0.4 % | within 0.8 % | iref_range |
 
-The offset and gain error come from the agreement bench's transistor run, the DNL from the same bit currents as the inl row, and the others from `signoff sim signoff/pendith.toml BENCH` on the same circuits (schematic with the extracted array). The gain error follows the rppd of Rf and the unit current over the corners, since the reference is a fixed 10 uA.
+The offset and gain error come from the agreement bench's transistor run, the DNL from the same bit currents as the inl row, and the others from `signoff sim signoff/pendith.toml BENCH` on the circuits before the switches, op-amps and Rf were drawn (schematic with the extracted array). They were not rerun on the drawn core. The gain error follows the rppd of Rf and the unit current over the corners, since the reference is a fixed 10 uA.
 
 ## Drawn blocks
 
@@ -74,22 +76,23 @@ The blocks nearest the signal are drawn by short KLayout scripts from the kit's 
 
 | Cell | Area (um2) | Own row | tt | slow | fast | Planted slip, caught by |
 |---|---|---|---|---|---|---|
-| pendith_array | 116280 | array_inl, at most 1.0 LSB over 20 seeds | @array@ | a unit's drain on the db7 line, LVS |
-| pendith_switches | 8403 | switches_skew, at most 0.2 ns | @switches@ | bit 3 of channel B's drivers on the wrong switches, LVS |
-| pendith_opamp_tia | 15180 | opamp_tia_pm, follower with 2.5 pF, at least 60 deg | @tia@ | one pair drain on n2, LVS |
-| pendith_opamp_filter | 23011 | opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 deg | @filter@ | a Metal3 strap across Rz, LVS |
-| pendith_opamp_dump | 12186 | opamp_dump_pm, follower with 5 pF, at least 60 deg | @dump@ | a Metal3 strap across Rz, LVS |
-| pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | @rf@ | the strip 8.38 um long in place of 8.83 um, the row rf |
+| pendith_array | 116280 | array_inl, at most 1.0 LSB over 20 seeds | 0.264 | 0.285 | 0.225 | a unit's drain on the db7 line, LVS |
+| pendith_switches | 8403 | switches_skew, at most 0.2 ns | 0.020 | 0.050 | 0.007 | bit 3 of channel B's drivers on the wrong switches, LVS |
+| pendith_opamp_tia | 15180 | opamp_tia_pm, follower with 2.5 pF, at least 60 deg | 77.0 | 82.2 | 71.3 | one pair drain on n2, LVS |
+| pendith_opamp_filter | 23011 | opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 deg | 69.7 | 74.3 | 63.5 | a Metal3 strap across Rz, LVS |
+| pendith_opamp_dump | 12186 | opamp_dump_pm, follower with 5 pF, at least 60 deg | 71.3 | 78.3 | 63.3 | a Metal3 strap across Rz, LVS |
+| pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
 
 The drawn cells add up to about 175,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
 
 ## Release
 
-Only SIGNOFF PASS is signed off. The main configuration ends SIGNOFF OPEN, so no release can be cut. signoff/pending holds two items that start with 'tool:' and one of the project's own:
+Only SIGNOFF PASS is signed off. The drawn blocks' configurations end SIGNOFF PASS, and the main configuration ends SIGNOFF OPEN, so no release can be cut. signoff/pending holds two items that start with 'tool:' and two of the project's own:
 
 - thd_gain, judged on every seed by signoff and on the seed worst without dither by `make thd-gain`;
 - pendith_array_units, the array's unit count that LVS can't see, which tests/test_count_units.py counts in CI;
 - whole_mid_supply: whole_mid runs from an ideal supply, because it stopped at a clock edge in every variant fed through a supply resistance (design notes, section "Midscale bench stops with a resistive supply"). whole_tone, mid_drift and startup run through 1 ohm with 200 pF at the pin.
+- ci_time: the CI takes 54.5 minutes and 246 CPU minutes on 8 cores, over its budget (section "CI time").
 
 ## Running it
 
@@ -126,6 +129,18 @@ make test
 
 ## CI time
 
-The CI run of commit 99be018 took 31.2 minutes of wall time and 116.9 minutes of CPU (7014 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, against the budget of 30 minutes and 180 CPU minutes. It is not a clean figure: for the last 15 minutes of it, six runs of whole_mid variants shared the machine, and its main configuration took 1240 s for the checks and 458 s for the faults, against 194 s for the faults in the run before. The faults now include the model's filter tone run at every corner and seed with the crossed bit lines. whole_mid at 16 to 21 minutes a corner sets the wall time. The time guards (60 minutes for whole_mid and whole_tone) are about three times the longest run. dither_charge (about 13 minutes a corner), mid_drift (about 20 minutes at slow), noise_out, iref_range, startup and dac_glitch run outside CI, by `make dither`, `make drift` and `signoff sim`, and the crossings by `make crossings`.
+The CI run of commit 64ffc2d on a clean clone took 54.5 minutes of wall time and 246 CPU minutes (14,763 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, with nothing else running. That is over the budget of 30 minutes and 180 CPU minutes, and it stands as the open item ci_time in signoff/pending. The main configuration took 1788 s for its rows and 1311 s for its faults. The drawn blocks' six configurations ran beside it in 6.5 minutes, and the tests beside them.
 
-A clean timing of the final commit, with the 2 ns clock edges of whole_mid, remains to be taken.
+| Bench | Runs | CPU minutes | Drawn blocks it holds |
+|---|---|---|---|
+| whole_mid | 3 | 67 | all, with the routed logic on transistors |
+| model (rows) | 60 | 49 | all, in the block runs |
+| model (fault dac_bitlines_crossed) | 60 | 43 | all, in the block runs |
+| whole_tone | 3 | 42 | all |
+| agreement | 3 | 12 | all |
+| array_dc | 60 | 9 | array and switches |
+| dac_skew | 3 | 7 | array and switches |
+| filter_ac, tia_ac, dump_ac, filter_tone | 12 | 9 | all |
+| logic_flow, logic_tb | 2 | 1.5 | none |
+
+Each figure is the time from the start to the end of each run's folder, summed over the runs, and each run is one ngspice or Python process on one thread, so it stands for the CPU. The fault stage reruns the model on two workers, so it takes about 22 minutes of wall time after the rows. The drawn op-amps doubled whole_tone (from about 7 to 14 minutes a corner), because the extraction makes each of their gate fingers its own device (design notes, section "Drawn op-amps slow every bench that holds them"). dither_charge, mid_drift, noise_out, iref_range, startup and dac_glitch run outside CI, by `make dither`, `make drift` and `signoff sim`, and the crossings by `make crossings`.
