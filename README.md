@@ -83,7 +83,7 @@ The blocks nearest the signal are drawn by short KLayout scripts from the kit's 
 | pendith_opamp_dump | 12186 | opamp_dump_pm, follower with 5 pF, at least 60 deg | 71.3 | 78.3 | 63.3 | a Metal3 strap across Rz, LVS |
 | pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
 
-The drawn cells add up to about 175,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
+The rows' figures (ns, degrees and percent) come from the same CI run of commit 64ffc2d, each on its extracted block. The drawn cells add up to about 175,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
 
 ## Release
 
