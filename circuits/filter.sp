@@ -10,7 +10,7 @@ xr2 mid plus vss rppd w=1u l=580u b=0
 xc1 mid out cap_cmim w=82u l=82u
 xc2 plus vss cap_cmim w=57.4u l=57.4u
 
-* The op-amp's sizes and compensation are in its own cell. A shorted rz leaves 43 to 47 degrees over the corners.
+* The op-amp's sizes and compensation are in its own cell.
 xamp plus out drive vbamp vdd vss pendith_opamp_filter
 .ends pendith_filter_loop
 
