@@ -149,8 +149,8 @@ def test_deck_with_a_missing_value_fails(tmp_path):
     run = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     with pytest.raises(blocks.BlockError):
         blocks.write_deck("tia_transfer.sp", tmp_path, run, {"LEVELS": "levels.spice"})
-    deck = blocks.write_deck("tia_transfer.sp", tmp_path, run, {"LEVELS": "levels.spice", "CURRENTS": "0 1e-6"})
-    assert "foreach current 0 1e-6" in deck.read_text()
+    deck = blocks.write_deck("tia_transfer.sp", tmp_path, run, {"LEVELS": "levels.spice", "STEP": "1e-06", "STOP": "2e-06"})
+    assert "dc idac 0 2e-06 1e-06" in deck.read_text()
 
 
 def test_environment_must_be_complete(monkeypatch):

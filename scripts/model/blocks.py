@@ -22,7 +22,9 @@ LEVEL_FILES = ["dac.sp", "tia.sp", "filter.sp", "dump.sp"]
 CORE_FILE = "core.sp"
 
 TIA_NAMES = ["current_a", "vtia_v", "iout_v", "vcm_v"]
-TIA_CURRENTS = [0, 32e-6, 48e-6, 64e-6, 96e-6, 128e-6, 160e-6, 192e-6, 208e-6, 224e-6, 255e-6]
+# The TIA's sweep of drawn current, 0 to 256 uA in 16 uA steps, which holds the midscale current
+TIA_STEP = 16e-6
+TIA_STOP = 256e-6
 
 # Fit the TIA over the currents that the model draws (codes 127 to 383, 63.5 to 191.5 uA
 # at the nominal unit) with room for the unit's spread. The transfer bends near zero
@@ -300,8 +302,7 @@ def block_runs(run):
 
     # Fit the TIA's transfer
     print("block run 1: TIA transfer")
-    currents = " ".join(f"{current:.6g}" for current in TIA_CURRENTS)
-    ngspice(write_deck("tia_transfer.sp", folder, run, {"LEVELS": levels, "CURRENTS": currents}))
+    ngspice(write_deck("tia_transfer.sp", folder, run, {"LEVELS": levels, "STEP": f"{TIA_STEP:.6g}", "STOP": f"{TIA_STOP:.6g}"}))
     parameters = fit_tia(folder / "tia_transfer.txt")
 
     # Take the bit currents at the TIA's own summing-node level

@@ -27,20 +27,26 @@ rload out 0 100k
 set num_threads=1
 set numdgt=12
 
-* Step the drawn current and record the TIA's output and summing node
+* Sweep the drawn current, so that each point starts from the last one's solution.
+* A separate operating point at each current took dynamic gmin stepping every time
+* (7,600 iterations for 11 points at tt with the drawn op-amps, against about 1,000 for this sweep).
+dc idac 0 @STOP@ @STEP@
+let vtia_all = v(vtia)
+let iout_all = v(iout)
+let vcm_all = v(vcm)
 echo "* TIA transfer" > tia_transfer.txt
-foreach current @CURRENTS@
-  alter idac dc = $current
-  op
-  let current_a = @idac[dc]
-  let vtia_v = v(vtia)
-  let iout_v = v(iout)
-  let vcm_v = v(vcm)
-  echo "point $current" >> tia_transfer.txt
+let index = 0
+while index < length(vtia_all)
+  let current_a = index * @STEP@
+  let vtia_v = vtia_all[index]
+  let iout_v = iout_all[index]
+  let vcm_v = vcm_all[index]
+  echo "point $&current_a" >> tia_transfer.txt
   print current_a >> tia_transfer.txt
   print vtia_v >> tia_transfer.txt
   print iout_v >> tia_transfer.txt
   print vcm_v >> tia_transfer.txt
+  let index = index + 1
 end
 .endc
 
