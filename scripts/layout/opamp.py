@@ -17,29 +17,30 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # Sizes of each variant: (finger width, length, fingers) of one drawn cell, and cells a device
 # The pair and the load are split into cells that are placed A B B A A B B A.
+# PMOS fingers must stay within 18.7 um, so the well tie over the row is within 20 um of their lower end (LU.a).
 VARIANTS = {
     "tia": {
-        "pair": (10.0, 4.0, 2), "pair_cells": 4,
-        "load": (5.0, 2.0, 2), "load_cells": 4,
+        "pair": (20.0, 4.0, 2), "pair_cells": 2,
+        "load": (10.0, 2.0, 2), "load_cells": 2,
         "tail": (2.0, 1.0, 4),
-        "output": (5.0, 0.5, 80),
-        "sink": (2.0, 1.0, 60),
+        "output": (16.0, 0.5, 25),
+        "sink": (10.0, 1.0, 12),
         "rz_length": 10.175, "cc_side": 40.0,
     },
     "filter": {
         "pair": (6.0, 2.0, 1), "pair_cells": 2,
-        "load": (5.0, 4.0, 8), "load_cells": 4,
-        "tail": (2.0, 8.0, 16),
-        "output": (5.0, 0.5, 80),
-        "sink": (2.0, 1.0, 10),
+        "load": (16.0, 4.0, 5), "load_cells": 2,
+        "tail": (8.0, 8.0, 4),
+        "output": (16.0, 0.5, 25),
+        "sink": (10.0, 1.0, 2),
         "rz_length": 30.685, "cc_side": 38.3,
     },
     "dump": {
-        "pair": (10.0, 4.0, 2), "pair_cells": 4,
-        "load": (5.0, 2.0, 2), "load_cells": 4,
+        "pair": (20.0, 4.0, 2), "pair_cells": 2,
+        "load": (10.0, 2.0, 2), "load_cells": 2,
         "tail": (2.0, 1.0, 4),
-        "output": (5.0, 0.5, 40),
-        "sink": (2.0, 1.0, 10),
+        "output": (12.5, 0.5, 16),
+        "sink": (10.0, 1.0, 2),
         "rz_length": 14.045, "cc_side": 44.72,
     },
 }
@@ -108,7 +109,7 @@ def stack(cell, x, y, top):
 def tie(cell, x1, x2, y, pitch=0.36):
     """A substrate or well tie along a row, its Metal1 reaching up or down to the track at y."""
     box(cell, ACTIV, x1, y - 0.25, x2, y + 0.25)
-    count = int((x2 - x1 - 0.3) / pitch) + 1
+    count = int((x2 - x1 - 0.38) / pitch) + 1
     for index in range(count):
         square(cell, CONT, x1 + 0.15 + 0.08 + index * pitch, y, 0.16)
     box(cell, METAL1, x1 + 0.02, y - 0.18, x2 - 0.02, y + 0.18)
