@@ -16,7 +16,7 @@ import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 ROOT = Path(__file__).resolve().parents[2]
 
 # Sizes of each variant: (finger width, length, fingers) of one drawn cell, and cells a device
-# The pair and the load are split into cells that are placed A B B A A B B A.
+# The pair and the load are split into cells that are placed A B B A, repeated when a device has four cells.
 # PMOS fingers must stay within 18.7 um, so the well tie over the row is within 20 um of their lower end (LU.a).
 VARIANTS = {
     "tia": {
