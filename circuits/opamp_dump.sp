@@ -18,7 +18,7 @@ XM4 n2 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 * output stage
 * The source's W/L is 20 times the load's, so the 255 uA of unused bit current is sourced within 0.25 V of Vsd at 1.08 V.
 XM6 out n2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=16
-XM7 out vbamp vss vss sg13_lv_nmos w=20u l=1u ng=2
+XM7 out vbamp vss vss sg13_lv_nmos w=20u l=1u ng=10
 
 * compensation
 * 3 pF and 3.7 kohm keep the loop near 67 degrees at the fast corner with the 5 pF hold capacitor at out,

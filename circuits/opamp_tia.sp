@@ -21,7 +21,7 @@ XM4 n2 n1 vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 * source keep its current within a factor of two over the code range, so the bend of the summing node stays
 * near -80 dBc of second harmonic.
 XM6 out n2 vdd vdd sg13_lv_pmos w=400u l=0.5u ng=25
-XM7 out vbamp vss vss sg13_lv_nmos w=120u l=1u ng=12
+XM7 out vbamp vss vss sg13_lv_nmos w=120u l=1u ng=60
 
 * compensation
 * 2.4 pF and 2.7 kohm keep the loop above 60 degrees at code 510 and the fast corner once drawn.

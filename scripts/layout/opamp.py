@@ -16,7 +16,7 @@ import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 ROOT = Path(__file__).resolve().parents[2]
 
 # Sizes of each variant: (finger width, length, fingers) of one drawn cell, and cells a device
-# The pair and the load are split into cells that are placed A B B A, repeated when a device has four cells.
+# The pair and the load are split into cells that are placed A B B A between the dummies.
 # PMOS fingers must stay within 18.7 um, so the well tie over the row is within 20 um of their lower end (LU.a).
 VARIANTS = {
     "tia": {
@@ -24,15 +24,15 @@ VARIANTS = {
         "load": (10.0, 2.0, 2), "load_cells": 2,
         "tail": (2.0, 1.0, 4),
         "output": (16.0, 0.5, 25),
-        "sink": (10.0, 1.0, 12),
+        "sink": (2.0, 1.0, 60),
         "rz_length": 10.175, "cc_side": 40.0,
     },
     "filter": {
         "pair": (6.0, 2.0, 1), "pair_cells": 2,
         "load": (16.0, 4.0, 5), "load_cells": 2,
-        "tail": (8.0, 8.0, 4),
+        "tail": (2.0, 8.0, 16),
         "output": (16.0, 0.5, 25),
-        "sink": (10.0, 1.0, 2),
+        "sink": (2.0, 1.0, 10),
         "rz_length": 30.685, "cc_side": 38.3,
     },
     "dump": {
@@ -40,7 +40,7 @@ VARIANTS = {
         "load": (10.0, 2.0, 2), "load_cells": 2,
         "tail": (2.0, 1.0, 4),
         "output": (12.5, 0.5, 16),
-        "sink": (10.0, 1.0, 2),
+        "sink": (2.0, 1.0, 10),
         "rz_length": 14.045, "cc_side": 44.72,
     },
 }
