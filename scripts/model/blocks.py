@@ -32,7 +32,9 @@ TIA_STOP = 256e-6
 # over 0 to 255 uA missed the points by 60 uV (0.1 LSB) at tt.
 TIA_FIT_SPAN = (48e-6, 208e-6)
 MIDSCALE_CURRENT = 128e-6
-FILTER_STEPS = [0.0, 0.15, 0.30]
+# The filter's DC line, in three steps of 0.15 V from the TIA's level at code 0
+FILTER_DC_STEP = 0.15
+FILTER_DC_STEPS = 2
 
 # Fit the filter up to the tone's fifth harmonic and a little over. Above that the
 # buffer's own poles add phase (8 degrees at 1 MHz at tt), which a biquad can't follow.
@@ -312,9 +314,10 @@ def block_runs(run):
 
     # Fit the filter's DC line and its second-order response
     print("block run 3: filter response")
-    dc_levels = " ".join(f"{0.46 * vdd + step:.6g}" for step in FILTER_STEPS)
+    dc_start = 0.46 * vdd
     ngspice(write_deck("filter_response.sp", folder, run,
-                       {"LEVELS": levels, "DC_LEVELS": dc_levels, "AC_LEVEL": f"{parameters['vtia_mid_v']:.9g}"}))
+                       {"LEVELS": levels, "DC_START": f"{dc_start:.6g}", "DC_STOP": f"{dc_start + FILTER_DC_STEPS * FILTER_DC_STEP:.6g}",
+                        "DC_STEP": f"{FILTER_DC_STEP:.6g}", "AC_LEVEL": f"{parameters['vtia_mid_v']:.9g}"}))
     parameters.update(fit_filter(folder / "filter_dc.txt", folder / "filter_ac.txt"))
 
     parameters["current_off_a"] = off

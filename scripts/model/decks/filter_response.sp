@@ -24,16 +24,19 @@ rload out 0 100k
 set num_threads=1
 set numdgt=12
 
-* Step the input across the output range
+* Sweep the input across the output range, each point from the last one's solution
+dc vin @DC_START@ @DC_STOP@ @DC_STEP@
+let in_all = v(in)
+let out_all = v(out)
 echo "* filter DC" > filter_dc.txt
-foreach level @DC_LEVELS@
-  alter vin dc = $level
-  op
-  let in_v = v(in)
-  let out_v = v(out)
-  echo "point $level" >> filter_dc.txt
+let index = 0
+while index < length(out_all)
+  let in_v = in_all[index]
+  let out_v = out_all[index]
+  echo "point $&in_v" >> filter_dc.txt
   print in_v >> filter_dc.txt
   print out_v >> filter_dc.txt
+  let index = index + 1
 end
 
 * Run the small-signal response at the TIA's midscale level
