@@ -19,11 +19,16 @@ rclock clock_source clk 50
 * With only the root buffer's gate on the pin, the 50 ohm source made a 0.2 ps node and ngspice stopped at a clock edge.
 cclock clk 0 100f
 
-* Reset held from the operating point, released at 0.1 us
+* Reset held from the operating point, released before the first clock edge
 * The reset state is code 256, so the operating point is already midscale and
-* only the dither, which starts at the fifth edge after release, moves the output.
-vreset reset_source 0 pwl(0 0 0.1u 0 0.101u {vdd})
+* only the dither, which starts at the fifth edge after release (0.28 us), moves the output.
+vreset reset_source 0 pwl(0 0 20n 0 21n {vdd})
 rreset reset_source rst_n 1k
+
+* Load the reset pin with the wire from the SoC's reset driver
+* With nothing on the pin but the logic's gates, ngspice stopped at clock edges naming rst_n once the
+* reset was released just before the first edge (design notes).
+creset rst_n 0 100f
 
 * Dither on, code 256
 rdither vdd dither_en 1k
@@ -46,12 +51,12 @@ rload out 0 100k
 * KLU ran this bench 17 % faster than the default solver
 .option klu
 
-* Run one dither period from 0.5 us after the dither's first step at 0.47 us.
+* Run one dither period from 0.5 us after the dither's first step at 0.28 us.
 * The mean output still settles then, and the residual measurement removes that drift.
 * Hold the step to 2 ns. With 5 ns, ngspice stopped with 'timestep too small' inside a falling clock edge of the routed logic at tt.
 .control
 save v(out) v(xdut.xcore.vcm) i(vsupply)
-tran 5n 3u 0 2n
+tran 5n 2.8u 0 2n
 let out = v(out)
 let vcm = v(xdut.xcore.vcm)
 let supply = i(vsupply)

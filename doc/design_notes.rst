@@ -806,9 +806,33 @@ The cascode of the bias's 5 uA sink had 14 mV over Vdsat at the slow corner. Res
 Drawn op-amps slow every bench that holds them
 ----------------------------------------------
 
-The C-only extraction makes each gate finger its own device, so the drawn op-amps hold 180, 176 and 90 devices in the TIA, filter and dump cells, against about 15 instances in the schematic. whole_tone, whose logic runs in d_cosim, took about 17 minutes a corner in place of about 7, and the model's block runs slowed with it. A drawing with fewer, wider fingers (61, 57 and 42 devices, total sizes unchanged) met every loop row, but its output sinks and the filter's tail had 10 um and 8 um fingers where the bias unit that they mirror has one 2 um finger. The narrow-width effect then raised their currents, and whole_mid read 156 uA more supply current at fast and 225 uA more at slow. That drawing was withdrawn. Mirror devices must keep the finger width of their reference, so only the PMOS output sources and the loads could take wider fingers, and that is left for the next drawing of the op-amps. On the way, 20 um PMOS fingers failed latch-up rule LU.a (the lower end of the row 21.3 um from the well tie above it), and the dump cell's substrate tie failed Cnt.c where its last contact sat 0.01 um from the strip's end.
+The C-only extraction makes each gate finger its own device, so the drawn op-amps hold 180, 176 and 90 devices in the TIA, filter and dump cells, against about 15 instances in the schematic. whole_tone, whose logic runs in d_cosim, took about 17 minutes a corner in place of about 7, and the model's block runs slowed with it. A drawing with fewer, wider fingers (61, 57 and 42 devices, total sizes unchanged) met every loop row, but its output sinks and the filter's tail had 10 um and 8 um fingers where the bias unit that they mirror has one 2 um finger. The narrow-width effect then raised their currents, and whole_mid read 156 uA more supply current at fast and 225 uA more at slow. That drawing was withdrawn. Mirror devices must keep the finger width of their reference, so only the PMOS output sources, the loads and the input pairs take wider fingers (next section). On the way, 20 um PMOS fingers failed latch-up rule LU.a (the lower end of the row 21.3 um from the well tie above it), and the dump cell's substrate tie failed Cnt.c where its last contact sat 0.01 um from the strip's end.
+
+Op-amps with wider fingers on the PMOS devices and pairs
+--------------------------------------------------------
+
+The op-amps are drawn again with fewer, wider fingers on the mirror loads, the output sources and the input pairs, whose currents are set by the tail and the loop rather than by a mirror ratio. Every NMOS device whose gate is vbamp (the output sinks and the tails) keeps its 2 um fingers. Each device keeps its total W and L, the pair stays A B B A between dummies, and Cc and Rz are unchanged. The cells now hold 109, 77 and 50 MOS devices (180, 176 and 90 before) in 14,810, 12,574 and 10,980 um2. Each op-amp's supply current stays within 0.3 % of the former drawing's at codes 0 and 510 at slow and fast, in a DC copy of tia_ac's deck with a probe on each op-amp's supply. With ``signoff sim`` at tt, slow and fast, pm_tia reads 72.2, 79.0 and 67.7 degrees, pm_filter 71.9, 75.9 and 66.6, pm_dump 73.8, 78.8 and 67.6, filter_hd2 -89.6, -91.4 and -89.8 dBc, and f3db is unchanged. whole_tone took 605, 683 and 646 s at tt, slow and fast, with six whole-circuit runs side by side, against 13 to 14.5 minutes in the last CI, and read -73.2, -74.9 and -71.5 dBc.
+
+Model block runs in gmin stepping
+---------------------------------
+
+The model's TIA run took an operating point at each of its 11 currents, and each one went through dynamic gmin stepping (7,619 iterations, 14.6 s of CPU at tt with the former op-amps). A DC sweep of the current from 0 to 256 uA in 16 uA steps starts each point from the last one's solution: about 1,000 iterations and 2.3 s for 17 points, and the fit moved by 0.01 ohm in its linear term. The filter's three DC points are swept the same way (2.4 s to 1.2 s, the same gain to 8 digits). A sweep that turned the bit currents on one at a time through behavioural sources took more iterations than an operating point for each bit (2,388 against 900), because each step switches a whole bit, so the bit currents keep their operating points. On the 20 seeds at tt the worst dithered THD read -75.62 dBc with the sweep, as before.
 
 Midscale bench with the drawn core
 ----------------------------------
 
 With the drawn core, whole_mid again stopped with 'timestep too small' inside a clock edge of the routed logic. With the clock's 2 ns edges it ran at tt and fast (residual 0.0074 and 0.0055 LSB) and stopped at slow at 1.34 us (node _117_). Copies of the slow deck, each run once by hand with ngspice: 1 ns edges ran the 3 us (residual 0.0066 LSB, and 0.0062 at tt); a tanh-shaped clock with the 2 ns edge rate stopped at 0.37 us (and at 1.25 us at tt); itl4 = 50 stopped at 1.34 us; vntol = 1e-7 V with abstol = 1e-13 A stopped at 0.16 us; rshunt = 1e10 stopped at 0.66 us; method = trap stopped at tt at 1.72 us. With the op-amps of wider fingers (above), 2 ns edges stopped at tt at 2.84 us and 1 ns edges at tt at 1.97 us. whole_mid now uses 1 ns edges. The stops move with every change of the core, so the bench stays fragile, and whole_mid at about 26 minutes a corner sets the CI time.
+
+Midscale bench after the op-amps' redrawing
+-------------------------------------------
+
+With the redrawn op-amps, whole_mid stopped again with 'timestep too small' at tt, at 1.594 us (node _117_), and ran at slow and fast. The record was shortened on the way: the reset is released at 20 ns, before the first clock edge, so the dither starts at 0.28 us and the run ends at 2.8 us with the same 0.5 us of settling before its window. Copies of the deck, each run once by hand with ngspice at the three corners:
+
+- A charge tolerance of 1 pC, which ran a 0.8 us trial 1.8 times faster (3.3 times with reltol = 1e-3 as well), stopped at every corner between 0.19 and 1.16 us, also with reltol = 3e-4 or 1e-3, with trtol = 1, or with cshunt = 1e-17 F on every node. On a slow copy that stopped at 0.188 us, gmin, abstol, vntol, itl4 = 100 and pivtol left the stop at the same instant, and maxord = 1 and trapezoidal integration moved it.
+- newtrunc stopped at tt at the same 1.594 us.
+- trtol = 1 alone ran every corner, in 35 to 39 minutes.
+- The 3 us record with the reset released at 0.1 us stopped at tt at 0.97 us.
+- 1.5 ns clock edges ran at tt and stopped at slow at 32 ns, and 2 ns edges stopped at tt at 32 ns, each at the first clock edge naming rst_n.
+
+The reset pin had nothing on it but the logic's gates, fed from a 1 kohm source, where the clock pin has 100 fF. With 100 fF on the reset pin as well, for the wire from the SoC's reset driver, whole_mid ran at every corner: residual 0.0074, 0.0075 and 0.0061 LSB and power 1.005, 0.863 and 1.128 mW at tt, slow and fast, in 22 to 24 minutes a corner with eight other runs beside it. The bench still stops with every change of its netlist, so each change of the core is rerun at the three corners.
+

@@ -78,12 +78,12 @@ The blocks nearest the signal are drawn by short KLayout scripts from the kit's 
 |---|---|---|---|---|---|---|
 | pendith_array | 116280 | array_inl, at most 1.0 LSB over 20 seeds | 0.264 | 0.285 | 0.225 | a unit's drain on the db7 line, LVS |
 | pendith_switches | 8403 | switches_skew, at most 0.2 ns | 0.020 | 0.050 | 0.007 | bit 3 of channel B's drivers on the wrong switches, LVS |
-| pendith_opamp_tia | 15180 | opamp_tia_pm, follower with 2.5 pF, at least 60 deg | 77.0 | 82.2 | 71.3 | one pair drain on n2, LVS |
-| pendith_opamp_filter | 23011 | opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 deg | 69.7 | 74.3 | 63.5 | a Metal3 strap across Rz, LVS |
-| pendith_opamp_dump | 12186 | opamp_dump_pm, follower with 5 pF, at least 60 deg | 71.3 | 78.3 | 63.3 | a Metal3 strap across Rz, LVS |
+| pendith_opamp_tia | 14810 | opamp_tia_pm, follower with 2.5 pF, at least 60 deg | 77.3 | 82.6 | 71.4 | one pair drain on n2, LVS |
+| pendith_opamp_filter | 12574 | opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 deg | 70.9 | 75.7 | 64.4 | a Metal3 strap across Rz, LVS |
+| pendith_opamp_dump | 10980 | opamp_dump_pm, follower with 5 pF, at least 60 deg | 71.5 | 78.5 | 63.4 | a Metal3 strap across Rz, LVS |
 | pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
 
-The rows' figures (ns, degrees and percent) come from the same CI run of commit 64ffc2d, each on its extracted block. The drawn cells add up to about 175,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
+The rows' figures (ns, degrees and percent) come from the CI run of commit 64ffc2d, each on its extracted block, and the op-amps' from `signoff run signoff/pendith_opamp_CELL.toml` on their redrawing with wider PMOS and pair fingers. The drawn cells add up to about 163,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
 
 ## Release
 
