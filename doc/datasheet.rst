@@ -211,7 +211,7 @@ Release rst_n once the output has settled. The first clock edge after release ch
 Electrical characteristics
 --------------------------
 
-The table below has not yet been rewritten for the drawn core. Its figures come from the CI run of commit 99be018, made before the switches, op-amps and Rf were drawn, so they are figures of the schematic core with the extracted array. The README's results table gives every row of the specification from the CI run of commit 64ffc2d, with the drawn core extracted, and the section Layout below gives the drawn blocks' own rows. Every row of the specification is met in that run. Every figure of the table comes from the CI run of commit 99be018 on a clean clone (``signoff run signoff/pendith.toml`` and ``signoff run signoff/pendith_array.toml``), except where the source names a bench that runs outside CI: those were run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` on the same circuits. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model, the schematic or the extracted array, and which bench made it.
+The table below has not yet been rewritten for the drawn core. Its figures come from the CI run of commit 99be018, made before the switches, op-amps and Rf were drawn, so they are figures of the schematic core with the extracted array. The README's results table gives every row of the specification from the CI run of commit 30cb805, with the drawn core extracted, and the section Layout below gives the drawn blocks' own rows. Every row of the specification is met in that run. Every figure of the table comes from the CI run of commit 99be018 on a clean clone (``signoff run signoff/pendith.toml`` and ``signoff run signoff/pendith_array.toml``), except where the source names a bench that runs outside CI: those were run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` on the same circuits. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model, the schematic or the extracted array, and which bench made it.
 
 .. list-table::
    :header-rows: 1

@@ -19,29 +19,29 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 64ffc2d, 8 cores, empty HOME). The unit array, the switch block, the three op-amps and Rf are drawn and extracted (capacitance only), and every bench that holds them simulates the extraction. The bias, the filter's passives, the hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks. In the From column, "drawn core" means all of the drawn blocks that the bench holds. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_mid runs it on transistors, and whole_tone runs it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs on the drawn core at the same corner and seed. The datasheet, doc/datasheet.rst, gives the same figures as a user guide.
+Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 30cb805, 8 cores, empty HOME). The unit array, the switch block, the three op-amps and Rf are drawn and extracted (capacitance only), and every bench that holds them simulates the extraction. The bias, the filter's passives, the hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks. In the From column, "drawn core" means all of the drawn blocks that the bench holds. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_mid runs it on transistors, and whole_tone runs it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs on the drawn core at the same corner and seed. The datasheet, doc/datasheet.rst, is the user guide; its table of electrical characteristics still holds the figures of an earlier run, and says so.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
-| thd: dithered THD of the 50 kHz tone, worst of 20 seeds | at most -56 dBc | -75.6 | -77.2 | -74.6 | model | model, block runs on the drawn core |
-| thd_stretch: the same figure against the stretch goal | at most -62 dBc | -75.6 | -77.2 | -74.6 | model | model, block runs on the drawn core |
-| thd_plain: undithered THD, worst of 20 seeds (record) | none | -64.4 | -65.9 | -64.1 | model | model, block runs on the drawn core |
-| thd_gain on the seed worst without dither (`make thd-gain`) | at least 6 dB | @g_tt@ | @g_slow@ | @g_fast@ | model | model, block runs on the drawn core |
-| agreement: model against transistors, 16 codes from 127 to 383 | at most 0.25 LSB | 0.023 | 0.046 | 0.029 | agreement | model and drawn core |
-| bow: the same error less the line through its end codes (project row) | at most 0.1 LSB | 0.007 | 0.005 | 0.006 | agreement | model and drawn core |
-| filter_match: model's filter against the transistor filter, HD2 to HD5 above -90 dBc (project row) | at most 2 dB | 0.03 | 0.03 | 0.03 | agreement | model and drawn filter op-amp |
-| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -73.1 | -74.8 | -71.4 | whole_tone | drawn core, routed logic in d_cosim |
-| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.016 | 0.018 | 0.003 | whole_tone | drawn core, routed logic in d_cosim |
-| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.006 | 0.007 | 0.005 | whole_mid | drawn core, routed logic on transistors |
-| power: supply power with the dither running | at most 1.8 mW | 1.001 | 0.858 | 1.160 | whole_mid | drawn core, routed logic on transistors |
+| thd: dithered THD of the 50 kHz tone, worst of 20 seeds | at most -56 dBc | -76.3 | -77.1 | -75.0 | model | model, block runs on the drawn core |
+| thd_stretch: the same figure against the stretch goal | at most -62 dBc | -76.3 | -77.1 | -75.0 | model | model, block runs on the drawn core |
+| thd_plain: undithered THD, worst of 20 seeds (record) | none | -65.1 | -65.5 | -65.0 | model | model, block runs on the drawn core |
+| thd_gain on the seed worst without dither (`make thd-gain`) | at least 6 dB | 16.1 | 17.0 | 12.1 | model | model, block runs on the drawn core |
+| agreement: model against transistors, 16 codes from 127 to 383 | at most 0.25 LSB | 0.021 | 0.049 | 0.026 | agreement | model and drawn core |
+| bow: the same error less the line through its end codes (project row) | at most 0.1 LSB | 0.008 | 0.007 | 0.007 | agreement | model and drawn core |
+| filter_match: model's filter against the transistor filter, HD2 to HD5 above -90 dBc (project row) | at most 2 dB | 0.03 | 0 | 0 | agreement | model and drawn filter op-amp |
+| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -73.2 | -74.9 | -71.5 | whole_tone | drawn core, routed logic in d_cosim |
+| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.016 | 0.005 | 0.003 | whole_tone | drawn core, routed logic in d_cosim |
+| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.007 | 0.008 | 0.006 | whole_mid | drawn core, routed logic on transistors |
+| power: supply power with the dither running | at most 1.8 mW | 1.005 | 0.863 | 1.128 | whole_mid | drawn core, routed logic on transistors |
 | inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.267 | 0.304 | 0.226 | array_dc | drawn array and switch block |
 | array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | 0.264 | 0.285 | 0.225 | array_inl | drawn array |
-| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 72.0 | 78.6 | 67.6 | tia_ac | drawn core |
-| pm_filter: filter buffer loop, worse of codes 256 and 510 | at least 60 deg | 70.8 | 74.5 | 65.8 | filter_ac | drawn core |
+| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 72.2 | 79.0 | 67.7 | tia_ac | drawn core |
+| pm_filter: filter buffer loop, worse of codes 256 and 510 | at least 60 deg | 71.9 | 75.9 | 66.6 | filter_ac | drawn core |
 | f3db: filter -3 dB frequency | 110 to 200 kHz | 148.6 | 123.7 | 181.0 | filter_ac | drawn core |
-| filter_track: move of out - vtia between codes 256 and 510 (project row) | at most 0.5 LSB | 0.14 | 0.22 | 0.10 | filter_ac | drawn core |
-| filter_hd2: filter alone on a clean 50 kHz sine (stretch) | at most -85 dBc | -88.9 | -90.4 | -89.1 | filter_tone | drawn filter op-amp |
-| pm_dump: dump node follower loop (project row) | at least 60 deg | 73.5 | 78.5 | 67.4 | dump_ac | drawn core |
+| filter_track: move of out - vtia between codes 256 and 510 (project row) | at most 0.5 LSB | 0.11 | 0.18 | 0.07 | filter_ac | drawn core |
+| filter_hd2: filter alone on a clean 50 kHz sine (stretch) | at most -85 dBc | -89.6 | -91.4 | -89.8 | filter_tone | drawn filter op-amp |
+| pm_dump: dump node follower loop (project row) | at least 60 deg | 73.8 | 78.8 | 67.6 | dump_ac | drawn core |
 | bit_skew: bit 7 against bit 0 at half current (project row) | at most 0.2 ns | 0.021 | 0.048 | 0.010 | dac_skew | drawn array and switch block |
 | logic_bench, logic_reset: failures and unknown outputs of the logic testbench | 0 and 0 | 0 and 0 | | | logic_tb | RTL and routed netlist in Icarus |
 | flow_setup, flow_hold: worst slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 41.31 and 0.111 | | | logic_flow | routed logic |
@@ -51,15 +51,15 @@ The drawn blocks' own rows are in the section "Drawn blocks" below. In the drawn
 
 The transistor tone's THD sits near its stimulus: the plain test tone (320 rounded codes a period) has a quantization floor of -73.5 dBc after the filter by itself (-72 dBc at fast), and its third harmonic, -74.1, -75.6 and -72.7 dBc at tt, slow and fast, is that floor. Its second harmonic reads -81.9, -83.3 and -79.4 dBc. The model carries the tone with a TPDF dither of 1 LSB, which turns the floor into noise.
 
-The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives 0.023, 0.016 and 0.021 LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.054, 0.038 and 0.070 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the filter's C1 tied to vss fails f3db, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. Each drawn block's own configuration passes DRC, LVS and extraction, and catches its own planted layout slip (section "Drawn blocks"). LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
+The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives 0.025, 0.017 and 0.024 LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.054, 0.041 and 0.067 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the filter's C1 tied to vss fails f3db, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. Each drawn block's own configuration passes DRC, LVS and extraction, and catches its own planted layout slip (section "Drawn blocks"). LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
 
-The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that already sit near the test tone's quantization floor gain less than 6 dB (32 of 60 in this run, the least 0.05 dB). The specification holds the bar on the seed worst without dither, so the row stays open with a reason that starts with 'tool:', and `make thd-gain` (scripts/thd_gain.py), which CI runs after sign-off, reads signoff's spec/values.csv and judges that seed at each corner. It is seed 3 at every corner in this run.
+The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that already sit near the test tone's quantization floor gain less than 6 dB (21 of 60 in this run, the least 1.14 dB). The specification holds the bar on the seed worst without dither, so the row stays open with a reason that starts with 'tool:', and `make thd-gain` (scripts/thd_gain.py), which CI runs after sign-off, reads signoff's spec/values.csv and judges that seed at each corner. It is seed 18 at tt and slow and seed 4 at fast in this run. The worst seeds differ from the earlier run's, because the redrawn op-amps changed the extracted netlist and each seed's mismatch draws moved with it.
 
 ### Records outside CI
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Offset at code 0 against 0.46 x vdd | 0.78 mV | 0.78 mV | 0.93 mV | agreement, in CI |
+| Offset at code 0 against 0.46 x vdd | 0.59 mV | 0.59 mV | 0.72 mV | agreement, in CI |
 | Gain error of the 0 to 510 step against 510 x 0.5 uA x 1.18 kohm | 2.5 % | 9.5 % | -5.3 % | agreement, in CI |
 | DNL of each channel, worst of 20 seeds | 0.50 LSB | 0.56 LSB | 0.43 LSB | array_dc, in CI |
 | Midscale mean against its settled value, from 2.5 to 4.5 us of the run (reset released at 0.1 us) | | +0.031 LSB | | mid_drift, `make drift` |
@@ -83,7 +83,7 @@ The blocks nearest the signal are drawn by short KLayout scripts from the kit's 
 | pendith_opamp_dump | 10980 | opamp_dump_pm, follower with 5 pF, at least 60 deg | 71.5 | 78.5 | 63.4 | a Metal3 strap across Rz, LVS |
 | pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
 
-The rows' figures (ns, degrees and percent) come from the CI run of commit 64ffc2d, each on its extracted block, and the op-amps' from `signoff run signoff/pendith_opamp_CELL.toml` on their redrawing with wider PMOS and pair fingers. The drawn cells add up to about 163,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
+The rows' figures (ns, degrees and percent) come from the same CI run of commit 30cb805, each on its extracted block. The op-amps are drawn with wider fingers on their PMOS devices and input pairs, and 2 um fingers on every device that mirrors the bias unit (109, 77 and 50 devices in the extraction). The drawn cells add up to about 163,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
 
 ## Release
 
@@ -92,7 +92,7 @@ Only SIGNOFF PASS is signed off. The drawn blocks' configurations end SIGNOFF PA
 - thd_gain, judged on every seed by signoff and on the seed worst without dither by `make thd-gain`;
 - pendith_array_units, the array's unit count that LVS can't see, which tests/test_count_units.py counts in CI;
 - whole_mid_supply: whole_mid runs from an ideal supply, because it stopped at a clock edge in every variant fed through a supply resistance (design notes, section "Midscale bench stops with a resistive supply"). whole_tone, mid_drift and startup run through 1 ohm with 200 pF at the pin.
-- ci_time: the CI takes 54.5 minutes and 246 CPU minutes on 8 cores, over its budget (section "CI time").
+- ci_time: the CI takes 40.1 minutes and 193 CPU minutes on 8 cores, over its budget (section "CI time").
 
 ## Running it
 
@@ -129,18 +129,21 @@ make test
 
 ## CI time
 
-The CI run of commit 64ffc2d on a clean clone took 54.5 minutes of wall time and 246 CPU minutes (14,763 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, with nothing else running. That is over the budget of 30 minutes and 180 CPU minutes, and it stands as the open item ci_time in signoff/pending. The main configuration took 1788 s for its rows and 1311 s for its faults. The drawn blocks' six configurations ran beside it in 6.5 minutes, and the tests beside them.
+The CI run of commit 30cb805 on a clean clone took 40.1 minutes of wall time and 193 CPU minutes (11,607 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, with nothing else running. That is still over the budget of 30 minutes and 180 CPU minutes, and it stands as the open item ci_time in signoff/pending. The build and the drawing took 3 minutes. The main configuration took 1570 s for its rows and 658 s for its faults, and the drawn blocks' six configurations ran beside it (their checks took 536 s in all), with the tests beside them.
 
-| Bench | Runs | CPU minutes | Drawn blocks it holds |
+| Bench | Runs | Minutes | Drawn blocks it holds |
 |---|---|---|---|
-| whole_mid | 3 | 67 | all, with the routed logic on transistors |
-| model (rows) | 60 | 49 | all, in the block runs |
-| model (fault dac_bitlines_crossed) | 60 | 43 | all, in the block runs |
-| whole_tone | 3 | 42 | all |
-| agreement | 3 | 12 | all |
-| array_dc | 60 | 9 | array and switches |
-| dac_skew | 3 | 7 | array and switches |
-| filter_ac, tia_ac, dump_ac, filter_tone | 12 | 9 | all |
-| logic_flow, logic_tb | 2 | 1.5 | none |
+| whole_mid | 3 | 63.5 | all, with the routed logic on transistors |
+| whole_tone | 3 | 52.0 | all |
+| model (rows) | 60 | 27.8 | all, in the block runs |
+| model (fault dac_bitlines_crossed) | 60 | 21.5 | all, in the block runs |
+| agreement | 3 | 9.7 | all |
+| array_dc | 60 | 8.3 | array and switches |
+| dac_skew | 3 | 6.8 | array and switches |
+| filter_ac, tia_ac, dump_ac, filter_tone | 12 | 8.3 | all |
+| filter_ac (fault filter_c1_grounded) | 3 | 3.5 | all |
+| logic_flow, logic_tb | 2 | 1.4 | none |
 
-Each figure is the time from the start to the end of each run's folder, summed over the runs, and each run is one ngspice or Python process on one thread, so it stands for the CPU. The fault stage reruns the model on two workers, so it takes about 22 minutes of wall time after the rows. The drawn op-amps doubled whole_tone (from about 7 to 14 minutes a corner), because the extraction makes each of their gate fingers its own device (design notes, section "Drawn op-amps slow every bench that holds them"). dither_charge, mid_drift, noise_out, iref_range, startup and dac_glitch run outside CI, by `make dither`, `make drift` and `signoff sim`, and the crossings by `make crossings`.
+Each figure is the time from the start to the end of each run's folder, summed over the runs. Each run is one ngspice or Python process on one thread, but the rows' stage runs more processes than there are cores (eight workers, the drawn blocks' configurations, the tests, and the Icarus side of each d_cosim run), so the long runs' figures overstate their CPU: whole_tone took 10 to 11.4 minutes a corner by hand with six runs side by side, against 17 minutes here. The sign-off runs the benches with mismatch samples first, so whole_mid starts 4.5 minutes into the rows' stage, and its 21 to 23.5 minutes set the stage's end. The fault stage gives each of the three faults a third of the workers (two on 8 cores), so the crossed bit lines rerun the model's 60 runs on two workers in 11 minutes. dither_charge, mid_drift, noise_out, iref_range, startup and dac_glitch run outside CI, by `make dither`, `make drift` and `signoff sim`, and the crossings by `make crossings`.
+
+Since the CI run of commit 64ffc2d (54.5 minutes, 246 CPU minutes), the op-amps' redrawing has cut their devices from 446 to 236, the model's TIA and filter block runs take DC sweeps in place of an operating point for each point, and whole_mid's record is 0.2 us shorter (design notes, sections "Op-amps with wider fingers on the PMOS devices and pairs", "Model block runs in gmin stepping" and "Midscale bench after the op-amps' redrawing"). whole_mid is the lever that is left: the solver settings that ran it 1.8 to 3.3 times faster stopped at a clock edge.
