@@ -211,7 +211,7 @@ Release rst_n once the output has settled. The first clock edge after release ch
 Electrical characteristics
 --------------------------
 
-The table below has not yet been rewritten for the drawn core. Its figures come from the CI run of commit 99be018, made before the switches, op-amps and Rf were drawn, so they are figures of the schematic core with the extracted array. The README's results table gives every row of the specification from the CI run of commit 30cb805, with the drawn core extracted, and the section Layout below gives the drawn blocks' own rows. Every row of the specification is met in that run. Every figure of the table comes from the CI run of commit 99be018 on a clean clone (``signoff run signoff/pendith.toml`` and ``signoff run signoff/pendith_array.toml``), except where the source names a bench that runs outside CI: those were run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` on the same circuits. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model, the schematic or the extracted array, and which bench made it.
+Every figure of the table comes from the CI run of commit 30cb805 on a clean clone (``signoff run`` on every configuration in signoff/), with the array, the switch block, the three op-amps and Rf drawn and extracted (capacitance only) and the bias, the filter's passives and the wiring between blocks as schematics. Three rows come from benches outside CI, run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` before the switches, op-amps and Rf were drawn, and their source says so. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model or the transistors, which blocks were drawn, and which bench made it.
 
 .. list-table::
    :header-rows: 1
@@ -233,179 +233,179 @@ The table below has not yet been rewritten for the drawn core. Its figures come 
      - design
    * - Unit current Iu (1 LSB)
      - nominal devices
-     - 0.506
+     - 0.504
      - 0.516
      - 0.524
      - uA
-     - model block run, extracted array (agreement)
+     - model block run on the drawn core (agreement)
    * - LSB at the output
      - nominal devices, from codes 127 and 383
      - 0.559
      - 0.605
-     - 0.649
+     - 0.646
      - mV
-     - extracted array and schematic (agreement)
+     - drawn core, schematic filter (agreement)
    * - Output at code 0, above 0.46 x vdd
      - nominal devices
-     - 0.73
-     - 0.74
-     - 0.89
+     - 0.59
+     - 0.59
+     - 0.72
      - mV
-     - extracted array and schematic (agreement)
+     - drawn core, schematic filter (agreement)
    * - Gain error of the 0 to 510 step
      - against 510 x 0.5 uA x 1.18 kohm, iref 10 uA
      - -5.3
      - 2.5
-     - 9.9
+     - 9.5
      - %
-     - extracted array and schematic (agreement)
+     - drawn core, schematic filter (agreement)
    * - Static INL of each channel
      - dither off, worst of 20 seeds
      - 
-     - 0.277
-     - 0.358
+     - 0.267
+     - 0.304
      - LSB
-     - extracted array (array_dc)
+     - extracted array and switch block (array_dc)
    * - DNL of each channel
      - dither off, worst of 20 seeds
      - 
      - 0.50
-     - 0.71
+     - 0.56
      - LSB
-     - extracted array (array_dc)
+     - extracted array and switch block (array_dc)
    * - THD, dither on
      - 50 kHz at 50 % of full scale with 1 LSB TPDF, worst of 20 seeds
      - 
-     - -77.2
-     - -75.9
+     - -76.3
+     - -75.0
      - dBc
-     - model with extracted bit currents and the buffer's fitted distortion (model)
+     - model with bit currents and the buffer's fitted distortion from the drawn core (model)
    * - THD, dither off
      - same tone, worst of 20 seeds
      - 
-     - -63.6
-     - -61.6
+     - -65.1
+     - -65.0
      - dBc
-     - model with extracted bit currents (model)
+     - model with bit currents from the drawn core (model)
    * - THD gain on the seed worst without dither
      - same tone
      - 12.1
-     - 13.6
+     - 16.1
      - 
      - dB
      - model (model, make thd-gain)
    * - THD on transistors
      - plain 50 kHz tone, nominal devices
      - 
-     - -73.4
-     - -71.7
+     - -73.2
+     - -71.5
      - dBc
-     - schematic, extracted array, routed logic in d_cosim (whole_tone); the plain tone's own floor after the filter is -73.5 dBc
+     - drawn core, routed logic in d_cosim (whole_tone); the plain tone's own floor after the filter is -73.5 dBc
    * - Second harmonic on transistors
      - same run
      - 
-     - -83.7
-     - -80.8
+     - -82.5
+     - -79.9
      - dBc
      - same (whole_tone)
    * - Filter alone, second harmonic
      - clean 50 kHz sine at the tone's level, rated load
      - 
-     - -89.7
-     - -89.7
+     - -89.6
+     - -89.6
      - dBc
-     - schematic (filter_tone)
+     - drawn filter op-amp, schematic passives (filter_tone)
    * - Dither residual at the output
      - code 256, nominal devices, peak to peak, drift removed
      - 
-     - 0.014
-     - 0.015
+     - 0.007
+     - 0.008
      - LSB
-     - schematic, extracted array, routed logic on transistors (whole_mid)
+     - drawn core, routed logic on transistors (whole_mid)
    * - Dither residual with mismatch
      - code 256, worst of 20 seeds, peak to peak
      - 
-     - 0.037
-     - 0.046
+     - 0.054
+     - 0.067
      - LSB
      - model (model)
    * - Model against transistors
      - 16 codes from 127 to 383, dither off
      - 
-     - 0.024
+     - 0.021
      - 0.049
      - LSB
-     - model and extracted array (agreement)
+     - model and drawn core (agreement)
    * - Settling to 0.5 LSB at the major carry
      - channel A 127 to 128 and back, TIA output, the slower direction
      - 23.6
      - 25.9
      - 28.5
      - ns
-     - extracted array, schematic (dac_glitch, outside CI)
+     - schematic core with the extracted array, commit 99be018 (dac_glitch, outside CI)
    * - Glitch impulse at the major carry
      - same, magnitude of the error over 50 ns, the larger direction
      - 28.4
      - 28.4
      - 31.3
      - LSB ns
-     - extracted array, schematic (dac_glitch, outside CI)
+     - schematic core with the extracted array, commit 99be018 (dac_glitch, outside CI)
    * - Bit skew, bit 7 against bit 0
      - at half of each bit's current
-     - 0.084
-     - 0.113
-     - 0.161
+     - 0.010
+     - 0.021
+     - 0.048
      - ns
-     - extracted array, schematic (dac_skew)
+     - extracted array and switch block (dac_skew); bit 7 switches first
    * - Supply power
      - code 256, dither running
-     - 0.861
-     - 1.010
-     - 1.137
+     - 0.863
+     - 1.005
+     - 1.128
      - mW
-     - schematic, extracted array, routed logic on transistors (whole_mid)
+     - drawn core, routed logic on transistors (whole_mid)
    * - Filter -3 dB frequency
      - rated load
-     - 123.8
-     - 148.7
-     - 181.1
+     - 123.7
+     - 148.6
+     - 181.0
      - kHz
-     - schematic, extracted array (filter_ac)
+     - drawn core (filter_ac)
    * - Phase margin, TIA loop
      - worse of codes 0 and 510
-     - 65.2
-     - 68.6
+     - 67.7
+     - 72.2
      - 
      - deg
-     - schematic, extracted array (tia_ac)
+     - drawn core (tia_ac)
    * - Phase margin, filter loop
      - worse of codes 256 and 510, rated load
-     - 67.4
-     - 73.0
+     - 66.6
+     - 71.9
      - 
      - deg
-     - schematic, extracted array (filter_ac)
+     - drawn core (filter_ac)
    * - Filter tracking, codes 256 to 510
      - move of out - vtia
      - 
-     - 0.15
-     - 0.22
+     - 0.11
+     - 0.18
      - LSB
-     - schematic, extracted array (filter_ac)
+     - drawn core (filter_ac)
    * - Phase margin, dump node follower
      - worse of codes 0 and 510
-     - 68.0
-     - 72.8
+     - 67.6
+     - 73.8
      - 
      - deg
-     - schematic, extracted array (dump_ac)
+     - drawn core (dump_ac)
    * - Output noise
      - code 256, dither off, 1 kHz to 1 MHz
      - 46.8
      - 50.9
      - 58.9
      - uV rms
-     - schematic and extracted array, .noise estimate with the earlier filter op-amp (noise_out, outside CI)
+     - schematic core with the extracted array and the earlier filter op-amp, commit 99be018, a .noise estimate (noise_out, outside CI)
    * - Setup slack of the logic
      - 16 MHz, slow and fast Liberty corners, 5 % derate
      - 41.31
@@ -446,11 +446,11 @@ The model's spectrum at the filter output, over 64 periods of the 50 kHz test to
 
 .. image:: plots/model_spectrum.png
 
-The static INL of both channels through pendith_dac with the extracted array, over the 20 mismatch seeds at the typical corner, against the line through each channel's codes 0 and 255.
+The static INL of both channels through pendith_dac with the extracted array and switch block, over the 20 mismatch seeds at the typical corner, against the line through each channel's codes 0 and 255.
 
 .. image:: plots/inl.png
 
-The filter's response from the TIA output to the filter output with its rated load, at the three corners (schematic). Above its notch near 4 MHz the response rises again to about -40 dB, because the buffer's output impedance lets C1 couple the input to the output, as in every Sallen-Key low pass, so the clock images at 16 MHz and above are attenuated by about 40 dB.
+The filter's response from the TIA output to the filter output with its rated load, at the three corners (extracted op-amp, schematic passives). Above its notch near 2.5 MHz the response rises again to about -35 dB, because the buffer's output impedance lets C1 couple the input to the output, as in every Sallen-Key low pass, so the clock images at 16 MHz and above are attenuated by about 35 to 38 dB.
 
 .. image:: plots/filter_response.png
 

@@ -49,7 +49,7 @@ Every figure below comes from one full CI run of `.ci/run` on a clean clone on t
 
 The drawn blocks' own rows are in the section "Drawn blocks" below. In the drawn switch block bit 7 switches before bit 0 (by 0.021, 0.048 and 0.010 ns), and dac_skew judges the magnitude.
 
-The transistor tone's THD sits near its stimulus: the plain test tone (320 rounded codes a period) has a quantization floor of -73.5 dBc after the filter by itself (-72 dBc at fast), and its third harmonic, -74.1, -75.6 and -72.7 dBc at tt, slow and fast, is that floor. Its second harmonic reads -81.9, -83.3 and -79.4 dBc. The model carries the tone with a TPDF dither of 1 LSB, which turns the floor into noise.
+The transistor tone's THD sits near its stimulus: the plain test tone (320 rounded codes a period) has a quantization floor of -73.5 dBc after the filter by itself (-72 dBc at fast), and its third harmonic, -74.1, -75.6 and -72.7 dBc at tt, slow and fast, is that floor. Its second harmonic reads -82.5, -84.4 and -79.9 dBc. The model carries the tone with a TPDF dither of 1 LSB, which turns the floor into noise.
 
 The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives 0.025, 0.017 and 0.024 LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.054, 0.041 and 0.067 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the filter's C1 tied to vss fails f3db, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. Each drawn block's own configuration passes DRC, LVS and extraction, and catches its own planted layout slip (section "Drawn blocks"). LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
 
