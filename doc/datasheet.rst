@@ -507,7 +507,7 @@ The blocks nearest the signal are drawn, each by its own short KLayout script fr
      - 16 slices of identical column places beside the array's bit lines, channel A and B of each bit a mirrored pair, so every bit sees the same gate wiring.
    * - pendith_opamp_tia
      - 14810
-     - Pair and load split into cells placed A B B A A B B A, with a dummy at each end of the pair. Cc is one MIM plate and Rz one rppd strip.
+     - Pair and load split into cells placed A B B A, with a dummy at each end of the pair. Cc is one MIM plate and Rz one rppd strip.
    * - pendith_opamp_filter
      - 12574
      - As the TIA's, with the filter's sizes.
