@@ -32,7 +32,7 @@ TIA_STOP = 256e-6
 # over 0 to 255 uA missed the points by 60 uV (0.1 LSB) at tt.
 TIA_FIT_SPAN = (48e-6, 208e-6)
 MIDSCALE_CURRENT = 128e-6
-# The filter's DC line, in three steps of 0.15 V from the TIA's level at code 0
+# The filter's DC line, at three points 0.15 V apart from 0.46 x vdd
 FILTER_DC_STEP = 0.15
 FILTER_DC_STEPS = 2
 
