@@ -129,7 +129,7 @@ make test
 
 ## CI time
 
-The CI run of commit 30cb805 on a clean clone took 40.1 minutes of wall time and 193 CPU minutes (11,607 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, with nothing else running. That is still over the budget of 30 minutes and 180 CPU minutes, and it stands as the open item ci_time in signoff/pending. The build and the drawing took 3 minutes. The main configuration took 1570 s for its rows and 658 s for its faults, and the drawn blocks' six configurations ran beside it (their checks took 536 s in all), with the tests beside them.
+The CI run of commit 30cb805 on a clean clone took 40.1 minutes of wall time and 193 CPU minutes (11,607 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, with nothing else running. Two later runs of the same circuits and benches, on commits 6dd9676 and 5deae3e, took 39.6 and 46.0 minutes (192 and 209 CPU minutes) with identical figures, so the machine's own speed varies by about 15 % from run to run. That is still over the budget of 30 minutes and 180 CPU minutes, and it stands as the open item ci_time in signoff/pending. The build and the drawing took 3 minutes. The main configuration took 1570 s for its rows and 658 s for its faults, and the drawn blocks' six configurations ran beside it (their checks took 536 s in all), with the tests beside them.
 
 | Bench | Runs | Minutes | Drawn blocks it holds |
 |---|---|---|---|
