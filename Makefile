@@ -6,9 +6,16 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all flow logic layout layout-array layout-switches layout-rf layout-opamp layout-picture units test tone mid drift dither signoff thd-gain plots pending clean
+# Run the project's own Python scripts in the environment that `make setup` makes
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+.PHONY: all setup flow logic layout layout-array layout-switches layout-rf layout-opamp layout-picture units test tone mid power drift dither signoff thd-gain plots pending clean
 
 all: logic
+
+# Make the Python environment of the scripts and tests in build/venv
+setup:
+	bash scripts/setup.sh
 
 # Place and route the logic with the stock flow, in build/flow
 flow:
@@ -54,9 +61,13 @@ test:
 tone: logic layout
 	bash scripts/tone.sh $(SIGNOFF_CONFIG) $(CORNER) $(JOBS)
 
-# Run the midscale residual and power bench
+# Run the midscale residual bench, the logic in d_cosim
 mid: logic layout
 	signoff sim $(SIGNOFF_CONFIG) whole_mid --corner $(CORNER) -j $(JOBS)
+
+# Run the supply power bench, the logic on transistors, at the typical corner
+power: logic layout
+	signoff sim $(SIGNOFF_CONFIG) whole_power --corner tt -j 1
 
 # Follow the midscale mean over 40 us with the dither running, at the slow corner where it drifts most
 # This bench stays out of CI for CI time, so its figures are recorded in the README.
@@ -73,7 +84,10 @@ dither: logic layout
 # because each is short and would otherwise leave cores idle at the end of the main run.
 ANALOG_CONFIGS := signoff/pendith_array.toml signoff/pendith_switches.toml signoff/pendith_opamp_tia.toml \
 	signoff/pendith_opamp_filter.toml signoff/pendith_opamp_dump.toml signoff/pendith_rf.toml
-ANALOG_JOBS := $(shell [ $(JOBS) -gt 4 ] && echo 2 || echo 1)
+# Keep one process a core: the main configuration's longest run, whole_power, sets the
+# wall time, and a core shared with the tests or the drawn blocks slows it as much.
+MAIN_JOBS := $(shell [ $(JOBS) -gt 4 ] && echo $$(( $(JOBS) - 2 )) || echo $(JOBS))
+ANALOG_JOBS := 1
 signoff: logic layout
 	@mkdir -p build
 	@( status=0; for config in $(ANALOG_CONFIGS); do \
@@ -81,8 +95,8 @@ signoff: logic layout
 		echo "signoff run $$config -j $(ANALOG_JOBS), log in build/signoff_$$name.log"; \
 		signoff run $$config -j $(ANALOG_JOBS) > build/signoff_$$name.log 2>&1 || status=1; \
 	done; exit $$status ) & analog=$$!; \
-		echo "signoff run $(SIGNOFF_CONFIG) -j $(JOBS)"; \
-		signoff run $(SIGNOFF_CONFIG) -j $(JOBS); main_status=$$?; \
+		echo "signoff run $(SIGNOFF_CONFIG) -j $(MAIN_JOBS)"; \
+		signoff run $(SIGNOFF_CONFIG) -j $(MAIN_JOBS); main_status=$$?; \
 		wait $$analog; analog_status=$$?; \
 		for config in $(ANALOG_CONFIGS); do \
 			name=$$(basename $$config .toml); \

@@ -1,67 +1,85 @@
 * Pendith whole circuit at midscale with dither
-.include ../circuits/pendith.sp
+.include ../circuits/core.sp
 
 * Supply and reference
-* The supply is ideal here. With 1 ohm of rail and 0.2 or 1 nF at the pin, ngspice stopped inside a
-* clock edge with the logic on transistors, naming the node vdd (design notes).
-vsupply vdd 0 {vdd}
+* Feed vdd through the resistance of the SoC's rail and bond, with the rail's own decoupling at the pin.
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+csupply vdd 0 200p
 ireference 0 iref 10u
 rreference iref 0 10meg
 creference iref 0 1p
 
 * Clock at 16 MHz with 1 ns edges
-* ngspice stops inside a clock edge of the routed logic at one corner or another as the core changes,
-* and with the drawn core these edges ran where 2 ns edges stopped at slow (design notes).
 vclock clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
+cclock clk 0 5f
 
-* Load the clock pin with the wire from the SoC's clock driver
-* With only the root buffer's gate on the pin, the 50 ohm source made a 0.2 ps node and ngspice stopped at a clock edge.
-cclock clk 0 100f
-
-* Reset held from the operating point, released before the first clock edge
-* The reset state is code 256, so the operating point is already midscale and
-* only the dither, which starts at the fifth edge after release (0.28 us), moves the output.
+* Reset held from time zero, released before the first clock edge
 vreset reset_source 0 pwl(0 0 20n 0 21n {vdd})
 rreset reset_source rst_n 1k
+creset rst_n 0 5f
 
-* Load the reset pin with the wire from the SoC's reset driver
-* With nothing on the pin but the logic's gates, ngspice stopped at clock edges naming rst_n once the
-* reset was released just before the first edge (design notes).
-creset rst_n 0 100f
+* Logic in Icarus, the routed netlist with the tone model holding code 256, dither on
+* Sense at one threshold, because a level between in_low and in_high reads as unknown and gives the flip-flops a second clock edge.
+.model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+asense [clk rst_n] [clk_d rst_d] sense
+alogic [clk_d rst_d] [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_n_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_n_d ovr_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pendith_mid_cosim.vvp"]
 
-* Dither on, code 256
-rdither vdd dither_en 1k
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 code3 0 1k
-rcode4 code4 0 1k
-rcode5 code5 0 1k
-rcode6 code6 0 1k
-rcode7 code7 0 1k
-rcode8 vdd code8 1k
+* Drive the core from kit buffers, which stand in for the flip-flop outputs.
+* The d_cosim output delay is left at its default, so every bit moves after the same delay and only the buffers shape the edges.
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+adrive [a0_d a1_d a2_d a3_d a4_d a5_d a6_d b0_d b1_d b2_d b3_d b4_d b5_d b6_d]
++ [ad0 ad1 ad2 ad3 ad4 ad5 ad6 bd0 bd1 bd2 bd3 bd4 bd5 bd6] drive
 
-xdut clk rst_n dither_en code0 code1 code2 code3 code4 code5 code6 code7 code8 iref out ovr vdd 0 pendith
+* Restore bit 7 with bridges of swapped levels
+* A dac_bridge puts out its low level at the operating point, so these two
+* start high and the core's operating point is the reset code, a = b = 128.
+* Swapping the levels rather than adding an inverter keeps every bit behind
+* the same buffer, so bit 7 gains no skew.
+.model drive_inverted dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+adrive_msb [a7_n_d b7_n_d] [ad7 bd7] drive_inverted
+
+* Buffer every bit
+xbufa0 a0 ad0 vdd 0 sg13g2_buf_1
+xbufa1 a1 ad1 vdd 0 sg13g2_buf_1
+xbufa2 a2 ad2 vdd 0 sg13g2_buf_1
+xbufa3 a3 ad3 vdd 0 sg13g2_buf_1
+xbufa4 a4 ad4 vdd 0 sg13g2_buf_1
+xbufa5 a5 ad5 vdd 0 sg13g2_buf_1
+xbufa6 a6 ad6 vdd 0 sg13g2_buf_1
+xbufa7 a7 ad7 vdd 0 sg13g2_buf_1
+xbufb0 b0 bd0 vdd 0 sg13g2_buf_1
+xbufb1 b1 bd1 vdd 0 sg13g2_buf_1
+xbufb2 b2 bd2 vdd 0 sg13g2_buf_1
+xbufb3 b3 bd3 vdd 0 sg13g2_buf_1
+xbufb4 b4 bd4 vdd 0 sg13g2_buf_1
+xbufb5 b5 bd5 vdd 0 sg13g2_buf_1
+xbufb6 b6 bd6 vdd 0 sg13g2_buf_1
+xbufb7 b7 bd7 vdd 0 sg13g2_buf_1
+
+xdut a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 iref out vdd 0 pendith_core
 
 * Rated load, the SoC's driver input
 cload out 0 10p
 rload out 0 100k
 
-* KLU ran this bench 17 % faster than the default solver
-.option klu
+* Solver settings of the tone bench
+.options chgtol=1e-12 klu
 
-* Run one dither period from 0.5 us after the dither's first step at 0.28 us.
-* The mean output still settles then, and the residual measurement removes that drift.
-* Hold the step to 2 ns. With 5 ns, ngspice stopped with 'timestep too small' inside a falling clock edge of the routed logic at tt.
+* Run one dither period from 1 us after the dither's first step.
+* The mean still settles then, and the residual measurement removes that drift.
 .control
-save v(out) v(xdut.xcore.vcm) i(vsupply)
-tran 5n 2.8u 0 2n
+set num_threads=1
+save v(out) v(xdut.vcm) i(vsupply)
+tran 5n 3.3u 0 5n
 let out = v(out)
-let vcm = v(xdut.xcore.vcm)
+let vcm = v(xdut.vcm)
 let supply = i(vsupply)
 set wr_singlescale
 set wr_vecnames
 wrdata whole_mid.txt out vcm supply
 .endc
+
 .end

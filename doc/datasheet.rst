@@ -121,26 +121,39 @@ No block is self-biased. Every current follows iref through the bias mirror, so 
 Input timing
 ------------
 
-code, dither_en and rst_n are sampled at the rising edge of clk. The window below is taken at the clk pin by the logic's flow (``make flow``, logic_flow) from the routed logic with its extracted net capacitance, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the clock uncertainty of its constraints (0.25 ns for setup, 0.05 ns for hold), as the worse of the two corners.
+code, dither_en and rst_n are sampled at the rising edge of clk. The window below is taken at the clk pin by the logic's flow (logic_flow, or ``make flow``) from the routed logic with its extracted net capacitance, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the clock uncertainty of its constraints (0.25 ns for setup, 0.05 ns for hold). Each input is timed over every path group, so rst_n's figures are its recovery and removal times. A negative hold time means that the input may change before the edge. Each figure is the worse of the two corners, and the flow prints the whole table by corner and input in its report pendith_inputs.txt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Unit
-   * - Setup time of code, dither_en and rst_n before the rising edge at clk
+   * - Input
+     - Setup before the rising edge at clk (ns)
+     - Hold after the rising edge at clk (ns)
+   * - code[7:0]
+     - 0.78
+     - -0.07
+   * - code[8]
+     - 0.23
+     - 0.30
+   * - dither_en
+     - 0.76
+     - -0.07
+   * - rst_n (recovery, removal)
      - 0.24
-     - ns
-   * - Hold time after the rising edge at clk
      - 0.16
-     - ns
-   * - Latency from the sampling edge to the switches
+   * - Every input, the window that you must meet
+     - 0.78
+     - 0.30
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latency
+     - Value
+   * - From the sampling edge to the switches
      - 1 clock period plus the clock to output time of a flip-flop
-     -
-   * - Latency of dither_en
+   * - Of dither_en
      - 2 to 3 clocks of synchroniser, then the next zero of the triangle
-     -
 
 A code that meets the window at edge n is held in the code register from edge n, and the split codes leave their flip-flops at edge n + 1, so the output moves one clock after the sampling edge, and the output of the filter follows with its group delay (about 1.5 us at 148 kHz). The flow constrains the inputs as if an SoC register launched them on the same clock, 0.1 ns after the clock reaches the flip-flops of this block at the tree's mean arrival, so a clock tree in the SoC that is balanced with this one meets the hold time by construction.
 

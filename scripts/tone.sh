@@ -14,9 +14,17 @@ picture="$root/build/tone_$corner.png"
 cd "$root"
 mkdir -p build
 
+# Check the spectrum's plotting before the long run
+python3 -c "import numpy, matplotlib" 2>/dev/null || {
+    echo "tone: FAILED: $(command -v python3) has no numpy or matplotlib, run make setup first"
+    exit 2
+}
+record=$(sed -n 's/^tran [^ ]* \([0-9.]*u\) .*/\1/p' benches/whole_tone.sp | head -n 1)
+[ -n "$record" ] || { echo "tone: FAILED: no tran line in benches/whole_tone.sp"; exit 2; }
+
 # Start the bench and follow the simulated time
 echo "tone: signoff sim $config whole_tone --corner $corner, log in ${log#$root/}"
-echo "tone: the run takes about 7 minutes on one core"
+echo "tone: the run takes about @minutes@ minutes on one core"
 signoff sim "$config" whole_tone --corner "$corner" -j "$jobs" > "$log" 2>&1 &
 sim=$!
 start=$(date +%s)
@@ -25,7 +33,7 @@ sleep 5
 while kill -0 "$sim" 2>/dev/null; do
     line=$(grep -h "tone bench:" "$run/run.log" 2>/dev/null | tail -n 1 || true)
     if [ -n "$line" ] && [ "$line" != "$last" ]; then
-        echo "tone: ${line#tone bench: } of 38.4 us after $(( $(date +%s) - start )) s"
+        echo "tone: ${line#tone bench: } of ${record}s after $(( $(date +%s) - start )) s"
         last="$line"
     fi
     sleep 10

@@ -54,20 +54,24 @@ read -r setup hold < <(awk '
     { bad = 1 }
     END { if (bad || corners != 2) exit 1; print setup, hold }' "$slack") || fail "unreadable slack report $slack"
 
-# Read the input window at the clock pin, the worst of both corners
+# Read the input window at the clock pin, the worst of every input at both corners
 inputs="$reports/pendith_inputs.txt"
 [ -s "$inputs" ] || fail "no input window report $inputs"
-echo "flow: input window by corner"
+echo "flow: input window by corner and input"
 cat "$inputs"
 read -r input_setup input_hold < <(awk '
-    $2 == "setup" && $4 == "hold" && NF == 5 && $3 ~ /^-?[0-9.]+$/ && $5 ~ /^-?[0-9.]+$/ {
-        corners++
-        if (corners == 1 || $3 > setup) setup = $3
-        if (corners == 1 || $5 > hold) hold = $5
+    $3 == "setup" && $5 == "hold" && NF == 6 && $4 ~ /^-?[0-9.]+$/ && $6 ~ /^-?[0-9.]+$/ {
+        if (!($1 in count)) corners++
+        count[$1]++
+        if (lines++ == 0 || $4 > setup) setup = $4
+        if (lines == 1 || $6 > hold) hold = $6
         next
     }
     { bad = 1 }
-    END { if (bad || corners != 2) exit 1; print setup, hold }' "$inputs") || fail "unreadable input window report $inputs"
+    END {
+        if (bad || corners != 2 || count["slow"] != count["fast"] || count["slow"] < 11) exit 1
+        print setup, hold
+    }' "$inputs") || fail "unreadable input window report $inputs"
 
 # Count the violations of detailed routing and the antenna check
 # The router's count must match its report, so a report in another format
