@@ -836,3 +836,10 @@ With the redrawn op-amps, whole_mid stopped again with 'timestep too small' at t
 
 The reset pin had nothing on it but the logic's gates, fed from a 1 kohm source, where the clock pin has 100 fF. With 100 fF on the reset pin as well, for the wire from the SoC's reset driver, whole_mid ran at every corner: residual 0.0074, 0.0075 and 0.0061 LSB and power 1.005, 0.863 and 1.128 mW at tt, slow and fast, in 22 to 24 minutes a corner with eight other runs beside it. The bench still stops with every change of its netlist, so each change of the core is rerun at the three corners.
 
+
+Midscale and power benches split for CI time
+--------------------------------------------
+
+With the routed logic on transistors at every corner, whole_mid took 21 to 31 minutes a corner and set the CI's wall time and a third of its CPU time, which a machine of 2 cores and 120 minutes cannot finish. The bench is now two. whole_mid runs the routed logic in d_cosim at every corner through the same 1 ohm and 200 pF supply as whole_tone, with the reset released before the first clock edge, and measures the residual over one dither period from 1 us after the dither's first step (3.3 us in all, 1.6 minutes at tt). whole_power keeps the routed logic on transistors and the ideal supply at tt alone, and runs one dither period from the dither's first step at 0.281 us and no longer (2.29 us, 23.5 minutes at tt with six other runs beside it, ``signoff sim signoff/pendith.toml whole_power whole_mid --corner tt``). It prints the power row's figure and its own residual, which the project row residual_power holds.
+
+In that run, whole_power read 1.003 mW and a residual of 0.008 LSB, and whole_mid read 0.061 LSB. The difference is the supply. A copy of the whole_mid deck with the supply's 1 ohm set to 1 mohm, run once by hand with ngspice, read 0.018 LSB, and the spectrum of whole_mid's window is led by 16 MHz (0.009 LSB) and its harmonics, with the 500 kHz dither residual at 0.004 LSB. The clock-rate current through the supply resistance reaches the output, and the rest of the difference is the kit buffers that stand in for the flip-flop outputs in d_cosim. Both figures are far inside the specification's 0.5 LSB.
