@@ -76,8 +76,12 @@ rload out 0 100k
 .options chgtol=1e-12 klu
 
 * Settle 18 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
-* The tone starts from rest at midscale, which leaves a transient near 50 LSB that decays with the filter's poles (1.5 us at tt, 1.8 us at slow).
-* The window one dither period earlier then starts 16 us after the tone. With 4 us less, the slow corner's window shift read 1.0 dB once the THD had fallen to -71 dBc, and 0.08 dB with this length.
+* The tone is the harmonic-nulled table. Played from rest at midscale it would leave a
+* transient near 60 LSB, which decays with the filter's poles (1.5 us at tt, 1.8 us at
+* slow), so the table file adds a lead-in of a few codes and a start code chosen on a
+* model of the filter. The transient then starts near 13 LSB at tt, as measured, and
+* near 3 LSB at slow on the model. At a THD near -82 dBc the window one dither period
+* earlier still needs 16 us of settling: at tt a record 2 us shorter moved its THD by 0.16 dB.
 .control
 save v(out)
 tran 5n 38.4u 0 5n

@@ -9,8 +9,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts" / "model"))
 import records  # noqa: E402
+import tone_table  # noqa: E402
 
 PERIODS = 64
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def long_tone(harmonics, noise=0.0, periods=PERIODS):
@@ -126,3 +128,22 @@ def test_missing_record_fails(tmp_path):
 def test_dither_gain_sign(plain, dithered, gain):
     import model_bench
     assert model_bench.dither_gain_db(plain, dithered) == pytest.approx(gain)
+
+
+def test_nulled_codes_play_the_lead_in_then_the_period(tmp_path):
+    period = tone_table.plain_table(records.TONE_CLOCKS)
+    path = tmp_path / "tone.mem"
+    tone_table.write_table(path, period, 5, [300, 128])
+    codes, lead = records.nulled_codes(path, periods=2)
+    assert lead == 2
+    assert len(codes) == 2 + 2 * records.TONE_CLOCKS
+    assert list(codes[:2]) == [300, 128]
+    assert codes[2] == period[5] and codes[2 + records.TONE_CLOCKS - 5] == period[0]
+    assert codes[2 + records.TONE_CLOCKS] == period[5]
+
+
+@pytest.mark.parametrize("name", ["tone_table_16.mem", "tone_table_garbled.mem", "absent.mem"])
+def test_nulled_codes_refuse_a_table_they_cannot_play(name):
+    print(f"reading {name} as the model's tone table")
+    with pytest.raises(records.RecordError):
+        records.nulled_codes(CASES / name)

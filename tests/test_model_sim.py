@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts" / "model"
 import blocks  # noqa: E402
 import fits  # noqa: E402
 import records  # noqa: E402
+import tone_table  # noqa: E402
 
 
 
@@ -197,3 +198,23 @@ def test_linear_filter_fails_filter_match_on_recorded_figures(tmp_path):
     print(f"a linear filter misses harmonic {order} by {match:.1f} dB")
     assert match > FILTER_MATCH_LIMIT
     assert order == 2
+
+
+@pytest.mark.parametrize("name", ["plain", "nulled"])
+def test_linear_model_shows_the_tables_own_floor(tmp_path, name):
+    print(f"running a linear model on the {name} table with the dither on")
+    codes = tone_table.plain_table(records.TONE_CLOCKS) if name == "plain" else tone_table.nulled_table(records.TONE_CLOCKS)
+    tone_table.write_table(tmp_path / "tone.mem", codes, 0, [])
+    sequence, lead = records.nulled_codes(tmp_path / "tone.mem")
+    image = build(tmp_path, parameters(c2=0.0))
+    table, overranges = records.simulate(image, sequence, "tone", True)
+    assert overranges == 0
+    figures = records.periodic_thd(table["out"][lead + records.SETTLE_PERIODS * records.TONE_CLOCKS:], records.NULLED_PERIODS)
+    print(f"{name} table: THD {figures['thd_db']:.2f} dBc, HD3 {figures['hd3_db']:.2f} dBc")
+
+    # The plain table's third harmonic passes the model's filter, the nulled table leaves none
+    if name == "plain":
+        assert figures["thd_db"] == pytest.approx(-73.5, abs=0.5)
+        assert figures["hd3_db"] == pytest.approx(-73.8, abs=0.5)
+    else:
+        assert figures["thd_db"] < -100

@@ -30,34 +30,58 @@ module pendith_cosim #(
     output wire ovr
 );
 
-    localparam int TONE_CLOCKS = 320;
+    // The logic build writes this include beside the tone table. It sets TONE_FILE,
+    // TONE_CLOCKS, TONE_START and LEAD_CLOCKS.
+    `include "pendith_tone.svh"
 
-    logic [8:0] tone [0:TONE_CLOCKS - 1];
+    localparam int SEQUENCE_CLOCKS = LEAD_CLOCKS + TONE_CLOCKS;
+
+    // The table file holds the lead-in and then one period. The last entry
+    // must stay unknown, which shows that the file held no code too many.
+    logic [8:0] sequence_codes [0:SEQUENCE_CLOCKS];
     logic [8:0] code;
-    int         count = 0;
+    int         position = 0;
+    int         clocks = 0;
     wire  [7:0] a;
     wire  [7:0] b;
 
-    // Fill one tone period
+    // Play the lead-in once, then the period from its start code
+    function automatic logic [8:0] sequence_code(int place);
+        if (place < LEAD_CLOCKS) return sequence_codes[place];
+        return sequence_codes[LEAD_CLOCKS + (TONE_START + place - LEAD_CLOCKS) % TONE_CLOCKS];
+    endfunction
+
+    // Read and check the tone table
     initial begin
-        for (int n = 0; n < TONE_CLOCKS; n++)
-            tone[n] = 9'($rtoi($floor(255.5 + 127.75 * $sin(2.0 * 3.141592653589793 * n / TONE_CLOCKS + 0.1) + 0.5)));
-        code = HOLD_MIDSCALE ? 9'd256 : tone[0];
+        $readmemh(TONE_FILE, sequence_codes);
+        for (int n = 0; n < SEQUENCE_CLOCKS; n++)
+            if ($isunknown(sequence_codes[n]) || sequence_codes[n] < 9'd128 || sequence_codes[n] > 9'd383) begin
+                $display("error: %0s gives code %0d no value within 128 to 383", TONE_FILE, n);
+                $fatal(1);
+            end
+        if (!$isunknown(sequence_codes[SEQUENCE_CLOCKS])) begin
+            $display("error: %0s holds more than %0d codes", TONE_FILE, SEQUENCE_CLOCKS);
+            $fatal(1);
+        end
+        code = HOLD_MIDSCALE ? 9'd256 : sequence_code(0);
     end
 
-    // Count clocks from the release of reset
+    // Step through the sequence from the release of reset, repeating the period
     always @(posedge clk)
-        if (!rst_n) count <= 0;
-        else        count <= (count + 1) % TONE_CLOCKS;
+        if (!rst_n)                               position <= 0;
+        else if (position + 1 < SEQUENCE_CLOCKS) position <= position + 1;
+        else                                      position <= LEAD_CLOCKS;
 
     // Report progress every 64 clocks
     always @(posedge clk)
-        if (rst_n && count % 64 == 0)
-            $display("tone bench: %0.1f us simulated", $realtime / 1000.0);
+        if (rst_n) begin
+            if (clocks % 64 == 0) $display("tone bench: %0.1f us simulated", $realtime / 1000.0);
+            clocks <= clocks + 1;
+        end
 
     // Change the code on the falling edge, away from the sampling edge
     always @(negedge clk)
-        code <= HOLD_MIDSCALE ? 9'd256 : rst_n ? tone[count] : tone[0];
+        code <= HOLD_MIDSCALE ? 9'd256 : rst_n ? sequence_code(position) : sequence_code(0);
 
     pendith_logic logic_core (
         .clk(clk), .rst_n(rst_n), .dither_en(1'b1), .code(code),

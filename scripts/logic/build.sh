@@ -52,21 +52,26 @@ if grep -q "specify\|delayed_" "$out/sg13g2_stdcell_nospecify.v"; then
     fail "specify blocks or delayed nets left in the cell models"
 fi
 
+# Write the nulled tone table that the tone model plays
+# The .vvp runs from the sign-off run folder, so the include gives the table's absolute path.
+echo "logic build: tone table"
+python3 scripts/tone_table.py --table "$out/pendith_tone.mem" --include "$out/pendith_tone.svh" || fail "the tone table"
+
 # Compile the d_cosim models
 for model in pendith_cosim pendith_ports_cosim; do
     echo "logic build: d_cosim model $model"
-    iverilog -g2012 -s "$model" -o "$out/$model.vvp" \
+    iverilog -g2012 -s "$model" -I "$out" -o "$out/$model.vvp" \
         "benches/cosim/$model.sv" "$out/pendith_logic.v" \
         "$out/sg13g2_stdcell_nospecify.v" "$cells/verilog/sg13g2_udp.v" || fail "iverilog on $model"
 done
 
 # Compile the tone model again holding midscale, for the drift bench
 echo "logic build: d_cosim model pendith_cosim holding midscale"
-iverilog -g2012 -s pendith_cosim -P pendith_cosim.HOLD_MIDSCALE=1 -o "$out/pendith_mid_cosim.vvp" \
+iverilog -g2012 -s pendith_cosim -P pendith_cosim.HOLD_MIDSCALE=1 -I "$out" -o "$out/pendith_mid_cosim.vvp" \
     benches/cosim/pendith_cosim.sv "$out/pendith_logic.v" \
     "$out/sg13g2_stdcell_nospecify.v" "$cells/verilog/sg13g2_udp.v" || fail "iverilog on pendith_cosim holding midscale"
 
-for file in pendith_logic.v pendith_logic.sp sg13g2_stdcell_nospecify.v pendith_cosim.vvp pendith_ports_cosim.vvp pendith_mid_cosim.vvp; do
+for file in pendith_tone.mem pendith_tone.svh pendith_logic.v pendith_logic.sp sg13g2_stdcell_nospecify.v pendith_cosim.vvp pendith_ports_cosim.vvp pendith_mid_cosim.vvp; do
     [ -s "$out/$file" ] || fail "$out/$file is missing"
 done
 echo "logic build: done, outputs in build/logic"

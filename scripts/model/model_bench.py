@@ -52,6 +52,18 @@ def measure(run):
             path.unlink()
     figures["thd_gain_db"] = dither_gain_db(figures["thd_plain_db"], figures["thd_dither_db"])
 
+    # Run whole_tone's nulled table with the triangle dither, which repeats exactly within a tone period
+    codes, lead = records.nulled_codes()
+    table, overranges = records.simulate(image, codes, "tone_nulled", True)
+    if overranges:
+        raise records.RecordError(f"ovr was asserted on {overranges} clocks of the nulled tone")
+    thd = records.periodic_thd(table["out"][lead + skip:], records.NULLED_PERIODS)
+    figures["thd_nulled_db"] = thd["thd_db"]
+    for order in (2, 3, 4, 5):
+        figures[f"hd{order}_nulled_db"] = thd[f"hd{order}_db"]
+    figures["fundamental_nulled_lsb"] = thd["fundamental"] / lsb
+    figures["table_floor_nulled_db"] = records.tone_table.floor_db(codes[lead:lead + records.TONE_CLOCKS], filtered=True)
+
     # Hold midscale with the dither running, and take the last dither period
     table, overranges = records.simulate(image, np.full(RESIDUAL_CLOCKS, 256), "midscale", True)
     if overranges:

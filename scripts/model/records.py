@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import spectrum  # noqa: E402
+import tone_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / "pendith_logic.sv", ROOT / "model" / "pendith_model.sv", ROOT / "model" / "pendith_model_tb.sv"]
@@ -26,6 +27,10 @@ LOWEST_CODE = 127
 HIGHEST_CODE = 383
 MIDSCALE = 255.5
 TPDF_SEED = 20170
+
+# The logic build writes the nulled table that whole_tone plays, and the model plays the same file.
+TONE_TABLE = ROOT / "build" / "logic" / "pendith_tone.mem"
+NULLED_PERIODS = 2
 
 # The plain tone's 127.75 codes plus the TPDF dither's 1 LSB peak reach code 384,
 # where ovr rises. Taking the dither's peak off the amplitude keeps every code in 128 to 383.
@@ -62,6 +67,19 @@ def tone_codes(periods, amplitude=AMPLITUDE, seed=TPDF_SEED):
     if codes.min() < LOWEST_CODE or codes.max() > HIGHEST_CODE:
         raise RecordError(f"the tone reaches codes {codes.min()} to {codes.max()}, outside {LOWEST_CODE} to {HIGHEST_CODE}")
     return codes
+
+
+def nulled_codes(path=TONE_TABLE, periods=SETTLE_PERIODS + NULLED_PERIODS):
+    """The nulled table's lead-in and then whole periods from its start code, as whole_tone plays it,
+    and the number of lead-in codes."""
+    try:
+        table = tone_table.read_table(path)
+    except tone_table.ToneTableError as error:
+        raise RecordError(f"{error} (make logic writes the tone table)") from None
+    if len(table["codes"]) != TONE_CLOCKS:
+        raise RecordError(f"{path} holds a period of {len(table['codes'])} codes, not {TONE_CLOCKS}")
+    period = np.roll(table["codes"], -table["start"])
+    return np.concatenate([table["lead"], np.tile(period, periods)]), len(table["lead"])
 
 
 def held_sine(periods, centre, amplitude):
