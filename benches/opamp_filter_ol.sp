@@ -1,42 +1,70 @@
-Pendith filter op-amp follower loop
+Pendith filter op-amp loop in its own network
 
-.param vcmin = {0.46 * vdd + 0.075}
+.include ../circuits/rf.sp
+.include ../circuits/filter.sp
 
 * supply
-VDD vdd 0 {vdd}
+vsupply vdd 0 {vdd}
 
 * bias unit
 * A bench current into a diode unit stands in for pendith_bias here.
-IBIAS vdd vbamp 5u
-XMB vbamp vbamp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+ibias vdd vbamp 5u
+xmb vbamp vbamp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
-* follower with the loop broken for AC
-* The 1 GH choke closes the loop at DC only, so the operating point is the follower's at midscale.
-VIN in 0 dc {vcmin} ac 1
-RIN in inp 1k
-XOL inp inn out vbamp vdd 0 pendith_opamp_filter
-LFB out inn 1e9
-CFB inn 0 1
+* TIA output level
+* The DAC current through the kit's Rf from vcm sets the level of each code, and the buffer
+* stands in for the TIA's low output impedance.
+vcm vcm 0 {0.46 * vdd}
+idac 0 level dc 0
+xrf level vcm 0 pendith_rf
+ebuffer vtia 0 level 0 1
 
-* load of 10 pF parallel 100 kohm, the filter's rated load
-CL out 0 10p
-RL out 0 100k
+* filter with the loop broken at the op-amp output
+* vinject and iinject are the two injections of the double-injection method, both zero at DC.
+xfilter vtia out drive vbamp vdd 0 pendith_filter_loop
+vinject out drive dc 0 ac 0
+iinject 0 out dc 0 ac 0
+
+* rated load
+cload out 0 10p
+rload out 0 100k
 
 .control
-save v(out) v(inp) v(inn)
-op
-let offset_mv = (v(out) - v(inp)) * 1e3
-print offset_mv
+save v(drive) v(out) vinject#branch
+let pm_deg = 180
 
-ac dec 40 1 1g
-let gain = vdb(out)
-let ph = 180 / pi * cph(v(out))
-meas ac gain_db find gain at=1
-meas ac ugf_hz when gain=0
-meas ac ph_ugf find ph when gain=0
-let ugf_mhz = ugf_hz / 1e6
-let pm_deg = 180 + ph_ugf
-print gain_db ugf_mhz pm_deg
+* run codes 0, 256 and 510, 0.5 uA a code
+foreach code 0 256 510
+  let current = $code * 0.5e-6
+  alter idac dc = $&current
+  op
+  alter vinject acmag = 1
+  alter iinject acmag = 0
+  ac dec 50 1k 1g
+  set voltageplot = $curplot
+  let tv = -v(drive) / v(out)
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 50 1k 1g
+  let ti = vinject#branch / (1 - vinject#branch)
+  let tv = {$voltageplot}.tv
+  let loopgain = (tv * ti - 1) / (tv + ti + 2)
+  let gain = vdb(loopgain)
+  let phase = 180 / pi * cph(loopgain)
+  meas ac ugf_hz when gain=0
+  meas ac phase_ugf find phase when gain=0
+  let pm_code = 180 + phase_ugf
+  let ugf_mhz = ugf_hz / 1e6
+  echo "pm{$code}_deg = $&pm_code"
+  echo "ugf{$code}_mhz = $&ugf_mhz"
+  if pm_code < const.pm_deg
+    let const.pm_deg = pm_code
+  end
+end
+
+* report the worst code
+let pm_deg = const.pm_deg
+print pm_deg
 .endc
 
 .end
