@@ -16,25 +16,27 @@ creference iref 0 1p
 xbias iref vbu vbamp vcm vdd 0 pendith_bias
 
 * code inputs
-* Bit 7 of both channels is tied high through 1 kohm and bits 0 to 6 follow one bench
-* level through their own 1 kohm, so one alter moves from code 256 (a = b = 128) to 510.
-vcode code 0 0
-ra0 code a0 1k
-ra1 code a1 1k
-ra2 code a2 1k
-ra3 code a3 1k
-ra4 code a4 1k
-ra5 code a5 1k
-ra6 code a6 1k
-ra7 vdd a7 1k
-rb0 code b0 1k
-rb1 code b1 1k
-rb2 code b2 1k
-rb3 code b3 1k
-rb4 code b4 1k
-rb5 code b5 1k
-rb6 code b6 1k
-rb7 vdd b7 1k
+* Bits 0 to 6 of both channels follow one bench level and bit 7 of each channel has its own,
+* each bit through its own 1 kohm, so the alters step through codes 0, 128, 256, 382 and 510.
+vlow low 0 0
+vhigha higha 0 0
+vhighb highb 0 0
+ra0 low a0 1k
+ra1 low a1 1k
+ra2 low a2 1k
+ra3 low a3 1k
+ra4 low a4 1k
+ra5 low a5 1k
+ra6 low a6 1k
+ra7 higha a7 1k
+rb0 low b0 1k
+rb1 low b1 1k
+rb2 low b2 1k
+rb3 low b3 1k
+rb4 low b4 1k
+rb5 low b5 1k
+rb6 low b6 1k
+rb7 highb b7 1k
 
 xdac a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vbu iout dump vdd 0 pendith_dac
 xdump vcm dump vbamp vdd 0 pendith_dump
@@ -60,96 +62,97 @@ rload out 0 100k
 
 .control
 save v(drive) v(out) v(vtia) v(vdd) vinject#branch
+let pm_deg = 180
+let error_low = 1
+let error_high = -1
+let vtia0 = 0
+let vtia510 = 0
 
-* take the tracking point at code 256
+* keep the supply for the high levels, and vtia at code 0 for the LSB
 op
 let vhigh = v(vdd)
 set vhigh = "$&vhigh"
-let vtia256 = v(vtia)
-let error256 = v(out) - v(vtia)
-set vtia256 = "$&vtia256"
-set error256 = "$&error256"
+let const.vtia0 = v(vtia)
 
-* run the response from the TIA output
-alter istimulus acmag = 1e-6
-ac dec 50 1k 100meg
-let response = vdb(out) - vdb(vtia)
-meas ac dcgain_db find response at=1k
-let corner = response - dcgain_db + 3
-meas ac f3db_hz when corner=0 fall=1
-let f3db_khz = f3db_hz / 1e3
-print dcgain_db f3db_khz
+* step through the codes, with the response at code 256 and the loop gain at 0, 256 and 510
+foreach code 0 128 256 382 510
+  if $code = 128
+    alter vhigha dc = $vhigh
+  end
+  if $code = 256
+    alter vhighb dc = $vhigh
+  end
+  if $code = 382
+    alter vhighb dc = 0
+    alter vlow dc = $vhigh
+  end
+  if $code = 510
+    alter vhighb dc = $vhigh
+  end
+  op
+  let error = v(out) - v(vtia)
+  if error < const.error_low
+    let const.error_low = error
+  end
+  if error > const.error_high
+    let const.error_high = error
+  end
+  let const.vtia510 = v(vtia)
 
-* write the response for the datasheet
-set wr_singlescale
-set wr_vecnames
-wrdata filter_response.txt response
+  * run the response from the TIA output
+  if $code = 256
+    alter istimulus acmag = 1e-6
+    ac dec 50 1k 100meg
+    let response = vdb(out) - vdb(vtia)
+    meas ac dcgain_db find response at=1k
+    let corner = response - dcgain_db + 3
+    meas ac f3db_hz when corner=0 fall=1
+    let f3db_khz = f3db_hz / 1e3
+    print dcgain_db f3db_khz
 
-* inject a voltage at code 256
-alter istimulus acmag = 0
-alter vinject acmag = 1
-alter iinject acmag = 0
-ac dec 50 1k 1g
-set voltageplot = $curplot
-let tv = -v(drive) / v(out)
+    * write the response for the datasheet
+    set wr_singlescale
+    set wr_vecnames
+    wrdata filter_response.txt response
+    alter istimulus acmag = 0
+  end
 
-* inject a current at code 256
-alter vinject acmag = 0
-alter iinject acmag = 1
-ac dec 50 1k 1g
-let ti = vinject#branch / (1 - vinject#branch)
-let tv = {$voltageplot}.tv
-let loopgain = (tv * ti - 1) / (tv + ti + 2)
-let gain = vdb(loopgain)
-let phase = 180 / pi * cph(loopgain)
-meas ac gain_db find gain at=1k
-meas ac ugf256_hz when gain=0
-meas ac phase256 find phase when gain=0
-let pm256_deg = 180 + phase256
-let ugf256_mhz = ugf256_hz / 1e6
-print gain_db ugf256_mhz pm256_deg
-set pm256 = "$&pm256_deg"
-
-* take the tracking point at code 510
-* The LSB is the bench's own vtia step over the 254 codes, so the figure holds at every corner.
-alter vcode dc = $vhigh
-op
-let vtia510 = v(vtia)
-let error510 = v(out) - v(vtia)
-let lsb_mv = (vtia510 - $vtia256) / 254 * 1e3
-let track_mv = (error510 - $error256) * 1e3
-* Report the size of the move, so a fall reads as plainly as a rise.
-let track_lsb = abs(track_mv / lsb_mv)
-print vtia510 lsb_mv track_mv track_lsb
-
-* inject a voltage at code 510
-alter vinject acmag = 1
-alter iinject acmag = 0
-ac dec 50 1k 1g
-set voltageplot = $curplot
-let tv = -v(drive) / v(out)
-
-* inject a current at code 510
-alter vinject acmag = 0
-alter iinject acmag = 1
-ac dec 50 1k 1g
-let ti = vinject#branch / (1 - vinject#branch)
-let tv = {$voltageplot}.tv
-let loopgain = (tv * ti - 1) / (tv + ti + 2)
-let gain = vdb(loopgain)
-let phase = 180 / pi * cph(loopgain)
-meas ac ugf510_hz when gain=0
-meas ac phase510 find phase when gain=0
-let pm510_deg = 180 + phase510
-let ugf510_mhz = ugf510_hz / 1e6
-print ugf510_mhz pm510_deg
-
-* report the worse code
-let pm_deg = pm510_deg
-if $pm256 < pm510_deg
-  let pm_deg = $pm256
+  * inject a voltage, then a current
+  if $code = 0 or $code = 256 or $code = 510
+    alter vinject acmag = 1
+    alter iinject acmag = 0
+    ac dec 50 1k 1g
+    set voltageplot = $curplot
+    let tv = -v(drive) / v(out)
+    alter vinject acmag = 0
+    alter iinject acmag = 1
+    ac dec 50 1k 1g
+    let ti = vinject#branch / (1 - vinject#branch)
+    let tv = {$voltageplot}.tv
+    let loopgain = (tv * ti - 1) / (tv + ti + 2)
+    let gain = vdb(loopgain)
+    let phase = 180 / pi * cph(loopgain)
+    meas ac ugf_hz when gain=0
+    meas ac phase_ugf find phase when gain=0
+    let pm_code = 180 + phase_ugf
+    let ugf_mhz = ugf_hz / 1e6
+    echo "pm{$code}_deg = $&pm_code"
+    echo "ugf{$code}_mhz = $&ugf_mhz"
+    if pm_code < const.pm_deg
+      let const.pm_deg = pm_code
+    end
+    alter iinject acmag = 0
+  end
 end
-print pm_deg
+
+* report the tracking over the codes and the worst loop
+* The LSB is the bench's own vtia step over the 510 codes, so the figure holds at every corner.
+let vtia510 = const.vtia510
+let lsb_mv = (vtia510 - const.vtia0) / 510 * 1e3
+let track_mv = (const.error_high - const.error_low) * 1e3
+let track_lsb = track_mv / lsb_mv
+let pm_deg = const.pm_deg
+print vtia510 lsb_mv track_mv track_lsb pm_deg
 .endc
 
 .end
