@@ -74,6 +74,11 @@ STACK_PAD = 0.5
 CELL_GAP = 1.2
 GROUP_GAP = 3.0
 
+# Output current and the kit's Metal2 limit for 11 years at 105 C, 2 mA/um above 0.3 um and
+# 0.6 mA at 0.3 um (SG13G2 Process Specification, section 2.15 "Maximum Current Densities")
+OUTPUT_CURRENT_MA = 0.65
+METAL2_MA_PER_UM = 2.0
+
 # Tracks below the NMOS row, from the row down
 NMOS_BELOW = ["tail", "inn", "inp", "vbamp", "vss"]
 # Tracks between the rows: the NMOS bundle, then the PMOS bundle
@@ -295,8 +300,22 @@ def draw(variant):
     box(top, METAL2, rz_x + 0.5 - PAD / 2, nz_y - TRACK_WIDTH / 2, top_x + PAD / 2, nz_y + TRACK_WIDTH / 2)
     box(top, METAL2, top_x - TRACK_WIDTH / 2, min(nz_y, plate_y), top_x + TRACK_WIDTH / 2, max(nz_y, plate_y))
 
-    # Draw the tracks and label every port on them
+    # Draw the tracks
     drawing.tracks(ys)
+
+    # Join the two out tracks into one band
+    # The TIA's source carries up to 0.65 mA at code 510 (0.37 mA to the sink, the rest to the pin),
+    # more than a single 0.3 um track may. The supply rails carry it on their tie straps' Metal1.
+    outs = drawing.stops[("n_out", "out")] + drawing.stops[("p_out", "out")]
+    band_low = ys["n_out"] - TRACK_WIDTH / 2
+    band_high = ys["p_out"] + TRACK_WIDTH / 2
+    box(top, METAL2, min(outs) - PAD / 2, band_low, max(outs) + PAD / 2, band_high)
+    rating = (band_high - band_low) * METAL2_MA_PER_UM
+    if rating < OUTPUT_CURRENT_MA:
+        sys.exit(f"opamp.py: the out band carries {rating:.2f} mA, under {OUTPUT_CURRENT_MA} mA")
+    print(f"opamp.py: {name} out band {band_high - band_low:.2f} um of Metal2, rated {rating:.2f} mA")
+
+    # Label every port on its track
     for net in ("inp", "inn", "vbamp", "vss"):
         drawing.label(net, min(drawing.stops[(f"n_{net}", net)]), ys[f"n_{net}"])
     drawing.label("out", min(drawing.stops[("n_out", "out")]), ys["n_out"])
