@@ -61,8 +61,8 @@ rload out 0 100k
 .nodeset v(dump)={0.46*vdd}
 
 * Solve the operating points by source stepping, with KLU
-* Newton's first try fails at every one of the 12 operating points, and dynamic gmin
-* stepping then took 190 s of a 3.1 minute run at tt, where source stepping takes 38 s in all.
+* Newton's first try fails at each of the 12 operating points (5 by op, 7 under ac), and with
+* dynamic gmin stepping a run at tt took 3.2 minutes, against 38 s by source stepping.
 .options klu gminsteps=0
 
 .control
