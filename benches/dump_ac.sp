@@ -51,10 +51,10 @@ iinject 0 dump dc 0 ac 0
 * Without it, the operating point at code 510 took about 5 minutes of gmin stepping at ss, 1.08 V and 0 C.
 .nodeset v(dump)={0.46*vdd}
 
-* Solve the operating points by source stepping, with KLU
+* Solve the operating points by source stepping
 * Newton's first try fails at each operating point, and dynamic gmin stepping
 * held the run at tt to over a minute, as in filter_ac.
-.options klu gminsteps=0
+.options gminsteps=0
 
 .control
 save v(drive) v(dump) vinject#branch vdd

@@ -60,10 +60,10 @@ rload out 0 100k
 * Start every operating point with the dump node at vcm, where the follower holds it at every code.
 .nodeset v(dump)={0.46*vdd}
 
-* Solve the operating points by source stepping, with KLU
+* Solve the operating points by source stepping
 * Newton's first try fails at each of the 12 operating points (5 by op, 7 under ac), and with
-* dynamic gmin stepping a run at tt took 3.2 minutes, against 38 s by source stepping.
-.options klu gminsteps=0
+* dynamic gmin stepping a run at tt took 3.2 minutes, against 32 s by source stepping.
+.options gminsteps=0
 
 .control
 save v(drive) v(out) v(vtia) v(vdd) vinject#branch

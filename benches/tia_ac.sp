@@ -53,10 +53,10 @@ rload out 0 100k
 * Without it, the operating point at code 510 took about 4 minutes of gmin stepping at ff, 1.32 V and 85 C.
 .nodeset v(dump)={0.46*vdd}
 
-* Solve the operating points by source stepping, with KLU
+* Solve the operating points by source stepping
 * Newton's first try fails at each operating point, and dynamic gmin stepping
 * held the run at tt to over a minute, as in filter_ac.
-.options klu gminsteps=0
+.options gminsteps=0
 
 .control
 save v(drive) v(vtia) v(iout) v(vcm) vinject#branch vdd
