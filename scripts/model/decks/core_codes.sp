@@ -51,8 +51,12 @@ xcore a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 iref out vdd 0 pendith_cor
 cload out 0 10p
 rload out 0 100k
 
-* Start every operating point with the dump node at vcm, where the follower holds it.
-.nodeset v(xcore.dump)={0.46*vdd}
+* Start every operating point with the loops' nodes near where they settle: the dump node,
+* vcm and the summing node at 0.46 x vdd, and the TIA and filter outputs near midscale.
+* Without the outputs' guesses each point went through gmin stepping (about 1,000 iterations
+* and 11 s at tt), and with them most points converge directly in about 35 iterations.
+.nodeset v(xcore.dump)={0.46*vdd} v(xcore.vcm)={0.46*vdd} v(xcore.iout)={0.46*vdd}
+.nodeset v(xcore.vtia)={0.46*vdd+0.15} v(out)={0.46*vdd+0.15}
 
 .control
 set num_threads=1
