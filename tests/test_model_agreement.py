@@ -39,9 +39,23 @@ def test_filter_match_picks_the_worst_harmonic_either_way(swap):
     assert order == 4
 
 
-def test_filter_match_skips_harmonics_below_minus_90_on_both_sides():
+def test_filter_match_counts_hd2_and_hd3_below_minus_90(capsys):
     match, order = records.filter_match(levels(-91.0, third=-130.0), levels(-100.0, third=-95.0))
-    assert (match, order) == (0.0, 0)
+    assert (match, order) == (pytest.approx(35.0, abs=1e-9), 3)
+    assert "filter_match compares HD2, HD3\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["model_first", "transistors_first"])
+def test_filter_match_leaves_out_a_low_hd4_that_only_the_transistors_show(swap, capsys):
+    print("comparing levels like those of the slow corner, where HD4 lies as high as HD3")
+    ours = levels(-90.47, third=-111.92, fourth=-200.0, fifth=-210.0)
+    theirs = levels(-90.62, third=-113.30, fourth=-113.27, fifth=-120.40)
+    if swap:
+        ours, theirs = theirs, ours
+    match, order = records.filter_match(ours, theirs)
+    assert match == pytest.approx(1.38, abs=1e-9)
+    assert order == 3
+    assert "filter_match compares HD2, HD3\n" in capsys.readouterr().out
 
 
 def test_filter_match_counts_a_harmonic_that_only_one_side_shows():
@@ -52,8 +66,9 @@ def test_filter_match_counts_a_harmonic_that_only_one_side_shows():
 
 
 @pytest.mark.parametrize("ours, theirs", [({2: -80.0, 3: -90.0}, {2: -80.0}), ({}, {}),
-                                          ({2: math.nan, 3: -90.0}, {2: -80.0, 3: -90.0})],
-                         ids=["missing_harmonic", "empty", "not_a_number"])
+                                          ({2: math.nan, 3: -90.0}, {2: -80.0, 3: -90.0}),
+                                          ({2: -80.0, 4: -70.0}, {2: -80.0, 4: -75.0})],
+                         ids=["missing_harmonic", "empty", "not_a_number", "no_hd3"])
 def test_filter_match_refuses_bad_levels(ours, theirs):
     with pytest.raises(records.RecordError):
         records.filter_match(ours, theirs)

@@ -34,8 +34,11 @@ PHASE = 0.1
 
 SPECTRUM_STOP = 2e6
 
-# Count a harmonic in the filter's comparison once either side puts it above -90 dBc. A level
-# is taken as no lower than -160 dBc, so a filter with no distortion still gives a finite figure.
+# The filter's comparison always counts HD2 and HD3, which the model's buffer terms carry, and
+# a higher harmonic once either side puts it above -90 dBc. A level alone would not do, because
+# HD2 falls below -90 dBc at slow and fast, and at slow the transistors' HD4 (-113.3 dBc) lies
+# as high as their HD3 while the model has no HD4 term. A level is taken as no lower than
+# -160 dBc, so a filter with no distortion still gives a finite figure.
 COUNTED_DB = -90
 FLOOR_DB = -160
 
@@ -213,19 +216,25 @@ def worst_error(model, transistors, lsb):
     return index, float(error[index])
 
 
-def filter_match(model, transistors, counted=COUNTED_DB, floor=FLOOR_DB):
+def filter_match(model, transistors, counted=COUNTED_DB, floor=FLOOR_DB, kept=(2, 3)):
     """Largest difference in dB between two sets of harmonic levels in dBc, over the harmonics
-    that either puts above counted, and that harmonic's order (0 where none is counted)."""
+    in kept and those that either puts above counted, and that harmonic's order."""
     orders = sorted(model)
     if not orders or sorted(transistors) != orders:
         raise RecordError(f"the model gives harmonics {orders} and the transistors {sorted(transistors)}")
+    missing = [order for order in kept if order not in orders]
+    if missing:
+        raise RecordError(f"the comparison needs harmonics {list(kept)}, and {missing} are missing")
     levels = [(max(model[order], floor), max(transistors[order], floor)) for order in orders]
     if not all(math.isfinite(value) for pair in levels for value in pair):
         raise RecordError("a harmonic level is not a number")
-    worst, where = 0.0, 0
+    worst, where, compared = 0.0, 0, []
     for order, (ours, theirs) in zip(orders, levels):
-        if max(ours, theirs) > counted and abs(ours - theirs) > worst:
-            worst, where = abs(ours - theirs), order
+        if order in kept or max(ours, theirs) > counted:
+            compared.append(order)
+            if where == 0 or abs(ours - theirs) > worst:
+                worst, where = abs(ours - theirs), order
+    print(f"filter_match compares {', '.join(f'HD{order}' for order in compared)}")
     return worst, where
 
 
