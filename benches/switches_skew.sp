@@ -6,8 +6,7 @@ vsupply vdd 0 {vdd}
 vout iout 0 {0.46*vdd}
 vdump dump 0 {0.46*vdd}
 
-* Sink each bit's current from its line, loaded with the drawn array's capacitance of that line.
-* The array's extraction gives the lines' wire capacitance, here lumped to ground.
+* Sink each bit's current from its line.
 ida0 da0 0 0.5u
 ida1 da1 0 1u
 ida2 da2 0 2u
@@ -24,28 +23,16 @@ idb4 db4 0 8u
 idb5 db5 0 16u
 idb6 db6 0 32u
 idb7 db7 0 64u
-cda0 da0 0 57f
-cda1 da1 0 236f
-cda2 da2 0 203f
-cda3 da3 0 350f
-cda4 da4 0 530f
-cda5 da5 0 998f
-cda6 da6 0 1857f
-cda7 da7 0 1500f
-cdb0 db0 0 88f
-cdb1 db1 0 156f
-cdb2 db2 0 271f
-cdb3 db3 0 230f
-cdb4 db4 0 560f
-cdb5 db5 0 771f
-cdb6 db6 0 1392f
-cdb7 db7 0 2304f
 
-* Switch a0, a7, b0 and b7 in turn, 100 ns apart, each from a kit buffer as the flip-flops do.
-vedgea0 edgea0 0 pwl(0 0 20n 0 20.1n {vdd})
-vedgea7 edgea7 0 pwl(0 0 120n 0 120.1n {vdd})
-vedgeb0 edgeb0 0 pwl(0 0 220n 0 220.1n {vdd})
-vedgeb7 edgeb7 0 pwl(0 0 320n 0 320.1n {vdd})
+* Load the lines with the drawn array's extraction, its units held off with vbu at vss.
+* The lines then carry the array's own wire capacitance and unit drains, as drawn now.
+xarray da0 da1 da2 da3 da4 da5 da6 da7 db0 db1 db2 db3 db4 db5 db6 db7 0 0 pendith_array
+
+* Switch a0, a7, b0 and b7 in turn, 20 ns apart, each from a kit buffer as the flip-flops do.
+vedgea0 edgea0 0 pwl(0 0 5n 0 5.1n {vdd})
+vedgea7 edgea7 0 pwl(0 0 25n 0 25.1n {vdd})
+vedgeb0 edgeb0 0 pwl(0 0 45n 0 45.1n {vdd})
+vedgeb7 edgeb7 0 pwl(0 0 65n 0 65.1n {vdd})
 xbuffera0 a0 edgea0 vdd 0 sg13g2_buf_2
 xbuffera7 a7 edgea7 vdd 0 sg13g2_buf_2
 xbufferb0 b0 edgeb0 vdd 0 sg13g2_buf_2
@@ -69,14 +56,15 @@ xswitches da0 da1 da2 da3 da4 da5 da6 da7 db0 db1 db2 db3 db4 db5 db6 db7
 + a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 iout dump vdd 0 pendith_switches
 
 .control
+set num_threads=1
 save i(vout)
-tran 10p 420n 0 20p
+tran 10p 85n 0 20p
 let iout_ua = -i(vout)*1e6
-meas tran off_ua find iout_ua at=19n
-meas tran a0_ua find iout_ua at=115n
-meas tran a7_ua find iout_ua at=215n
-meas tran b0_ua find iout_ua at=315n
-meas tran b7_ua find iout_ua at=415n
+meas tran off_ua find iout_ua at=4n
+meas tran a0_ua find iout_ua at=24n
+meas tran a7_ua find iout_ua at=44n
+meas tran b0_ua find iout_ua at=64n
+meas tran b7_ua find iout_ua at=84n
 
 * Time each bit at the last crossing of half its own current after its own edge.
 * The gate edges kick the summing current through the switches' gate-drain capacitance,
@@ -85,12 +73,12 @@ let a0_half = off_ua + 0.5*(a0_ua - off_ua)
 let a7_half = a0_ua + 0.5*(a7_ua - a0_ua)
 let b0_half = a7_ua + 0.5*(b0_ua - a7_ua)
 let b7_half = b0_ua + 0.5*(b7_ua - b0_ua)
-meas tran a0_time when iout_ua=a0_half cross=last from=20n to=115n
-meas tran a7_time when iout_ua=a7_half cross=last from=120n to=215n
-meas tran b0_time when iout_ua=b0_half cross=last from=220n to=315n
-meas tran b7_time when iout_ua=b7_half cross=last from=320n to=415n
-let a_skew_ns = (a7_time - 120n - a0_time + 20n)*1e9
-let b_skew_ns = (b7_time - 320n - b0_time + 220n)*1e9
+meas tran a0_time when iout_ua=a0_half cross=last from=5n to=24n
+meas tran a7_time when iout_ua=a7_half cross=last from=25n to=44n
+meas tran b0_time when iout_ua=b0_half cross=last from=45n to=64n
+meas tran b7_time when iout_ua=b7_half cross=last from=65n to=84n
+let a_skew_ns = (a7_time - 25n - a0_time + 5n)*1e9
+let b_skew_ns = (b7_time - 65n - b0_time + 45n)*1e9
 print a_skew_ns b_skew_ns
 
 * Judge the larger of the two channels.
