@@ -75,16 +75,16 @@ rload out 0 100k
 * its pivots.
 .options chgtol=1e-12 klu
 
-* Settle 18 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
+* Settle 16 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
 * The tone is the harmonic-nulled table. Played from rest at midscale it would leave a
 * transient near 60 LSB, which decays with the filter's poles (1.5 us at tt, 1.8 us at
 * slow), so the table file adds a lead-in of a few codes and a start code chosen on a
-* model of the filter. The transient then starts near 13 LSB at tt, as measured, and
-* near 3 LSB at slow on the model. At a THD near -82 dBc the window one dither period
-* earlier still needs 16 us of settling: at tt a record 2 us shorter moved its THD by 0.16 dB.
+* model of the filter. The transient then starts near 13 LSB at tt, as measured.
+* On 38.4 us records at tt and slow, the window check of a record ending at 36.4 us read
+* 0.165 and 0.002 dB, and of one ending at 34.4 us 0.426 and 0.561 dB.
 .control
 save v(out)
-tran 5n 38.4u 0 5n
+tran 5n 36.4u 0 5n
 let out = v(out)
 set wr_singlescale
 set wr_vecnames

@@ -24,7 +24,7 @@ record=$(sed -n 's/^tran [^ ]* \([0-9.]*u\) .*/\1/p' benches/whole_tone.sp | hea
 
 # Start the bench and follow the simulated time
 echo "tone: signoff sim $config whole_tone --corner $corner, log in ${log#$root/}"
-echo "tone: the run takes about @minutes@ minutes on one core"
+echo "tone: the run takes about 16 minutes on one core"
 signoff sim "$config" whole_tone --corner "$corner" -j "$jobs" > "$log" 2>&1 &
 sim=$!
 start=$(date +%s)
