@@ -756,7 +756,7 @@ The final figures, from ``signoff sim`` (filter_ac with the extracted array at t
      - 121.8
      - 0.11
 
-pm_filter is now the worse of codes 256 and 510, and code 510 reads about 1 degree more at every corner. With the nulling resistor shorted (tests/faults/filter_nulling_short.patch) the margin falls to 44.7, 43.3 and 46.7 degrees at tt, slow and fast. The crossing slow_hot (ss, 1.08 V, 85 C, wcs passives) was added to the crossings configuration for the headroom case, with filter_tone among its benches.
+pm_filter is now the worse of codes 256 and 510, and code 510 reads about 1 degree more at every corner. With the nulling resistor shorted on the filter's schematic instance, a planted fault of that time that no longer exists, the margin fell to 44.7, 43.3 and 46.7 degrees at tt, slow and fast. The crossing slow_hot (ss, 1.08 V, 85 C, wcs passives) was added to the crossings configuration for the headroom case, with filter_tone among its benches.
 
 Midscale bench stops with a resistive supply
 --------------------------------------------
@@ -843,3 +843,27 @@ Midscale and power benches split for CI time
 With the routed logic on transistors at every corner, whole_mid took 21 to 31 minutes a corner and set the CI's wall time and a third of its CPU time, which a machine of 2 cores and 120 minutes cannot finish. The bench is now two. whole_mid runs the routed logic in d_cosim at every corner through the same 1 ohm and 200 pF supply as whole_tone, with the reset released before the first clock edge, and measures the residual over one dither period from 1 us after the dither's first step (3.3 us in all, 1.6 minutes at tt). whole_power keeps the routed logic on transistors and the ideal supply at tt alone, and runs one dither period from the dither's first step at 0.281 us and no longer (2.29 us, 23.5 minutes at tt with six other runs beside it, ``signoff sim signoff/pendith.toml whole_power whole_mid --corner tt``). It prints the power row's figure and its own residual, which the project row residual_power holds.
 
 In that run, whole_power read 1.003 mW and a residual of 0.008 LSB, and whole_mid read 0.061 LSB. The difference is the supply. A copy of the whole_mid deck with the supply's 1 ohm set to 1 mohm, run once by hand with ngspice, read 0.018 LSB, and the spectrum of whole_mid's window is led by 16 MHz (0.009 LSB) and its harmonics, with the 500 kHz dither residual at 0.004 LSB. The clock-rate current through the supply resistance reaches the output, and the rest of the difference is the kit buffers that stand in for the flip-flop outputs in d_cosim. Both figures are far inside the specification's 0.5 LSB.
+
+Transistor tone at its stimulus's floor
+---------------------------------------
+
+whole_tone's third harmonic (-74.1, -75.6 and -72.7 dBc at tt, slow and fast) was the plain rounded table's own quantization floor, -73.5 dBc after the filter, so the figure could not show the circuit. ``scripts/tone_table.py`` now rounds each of the 320 samples up or down so that the table's quantization error has no component at harmonics 2 to 5 over the period. It flips the rounding of sample pairs half a period apart, which keeps the even harmonics at zero, and 36 of 320 samples are flipped. The nulled table's floor is -121.7 dBc, and -131.1 dBc after a nominal filter. The build writes it into build/logic, and both the d_cosim wrapper and the model play it.
+
+Played from rest at midscale, the tone left a start transient near 60 LSB. The table file therefore starts with a lead-in of 16 codes and enters the period at code 195, both chosen on a model of the filter, which leaves about 13 LSB at tt. With the THD near -82 dBc the window check needs that transient well settled. On 38.4 us records (``signoff sim signoff/pendith.toml whole_tone`` at tt and at slow, each run alone), a record ending at 34.4 us read 0.43 and 0.56 dB against the 0.5 dB of tone_settled, and one ending at 36.4 us read 0.17 and 0.002 dB, so the record is 36.4 us.
+
+HD2 now leads at every corner, and it is the filter buffer's own second harmonic, which the old floor hid. A copy of the tt deck with ``set xtrtol=7``, which keeps ngspice from lowering trtol to 1 for the XSPICE devices, read 0.2 dB lower THD and ran no faster on one thread, so the bench keeps ngspice's own choice.
+
+Loop and DC benches in gmin stepping
+------------------------------------
+
+filter_ac took 3.2 minutes at tt once it ran the loop at codes 0, 256 and 510 and the tracking at five codes. Newton's first try failed at each of its 12 operating points, and dynamic gmin stepping took most of the run. With ``.options gminsteps=0`` ngspice goes to source stepping, and the same run took 32 s with the same margin and corner, and a tracking figure 0.001 LSB lower. KLU made it slower (38 s), and in the model's bit-current run KLU took 128 s where the default solver took 14 s. tia_ac and dump_ac use the same option, which took both from 86 s to 37 s with their margins within 0.001 degree. core_dc, which takes the core's operating points at codes 0 and 510 on 20 seeds, starts its loops' nodes near their settled levels and also steps the sources, which took the 20 seeds at tt from 6.9 to 2.7 minutes of CPU with the same spread of offset and gain error. The agreement bench keeps gmin stepping with its own start guesses, because source stepping left its operating points 3 to 9 uV from the gmin solution, which is as large as the bow that the bench measures.
+
+Op-amp rows outside their loops
+-------------------------------
+
+The TIA op-amp's own row ran the cell as a follower with 2.5 pF, which read 5 to 4 degrees above the real TIA loop (pm_tia). Its bench now breaks the loop at the op-amp output inside the TIA's own network: Rf of the drawn size from out to inn, the summing node's capacitance at inn, the DAC current as a sink at codes 0 and 510, inp at vcm, and the filter with its rated load on out. It reads below pm_tia at every corner. The summing node's capacitance is a typed value (451 fF at code 0, and 2.64 pF at code 510, the largest over the corners), measured at 10 MHz on the extracted switch block and array, so it does not follow a redrawn array by itself. The filter and dump variants' benches load their cells with their real next stage in the same way.
+
+Filter tail under Vdsat at code 0
+---------------------------------
+
+filter_track now takes the worst move of out - vtia over codes 0, 128, 256, 382 and 510. At slow the filter op-amp's tail is 38 mV under Vdsat at code 0 and back in saturation from about code 70, and that bend sets the slow figure (0.46 LSB against 0.5). A wider pair or a shorter tail would close it, but each cost the filter's HD2, so the circuit is unchanged and the row's text gives the range.

@@ -31,7 +31,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - One compensation for both loops leaves the TIA loop with so much margin that a shorted nulling resistor is not seen, and can cost the TIA loop at code 510.
      - Serious
      - Each loop has its own drawn op-amp cell (TIA, filter and dump follower), with its own Miller capacitor and nulling resistor. tia_ac runs at codes 0 and 510 and reports the worse. filter_ac carries the rated load.
-     - tia_ac and filter_ac at every corner with the op-amps extracted. The filter op-amp's own configuration plants a Metal3 strap across its drawn Rz and catches it in LVS. The former schematic fault, which set rz = 0 on the filter's instance, failed pm_filter at each corner (44.7, 43.3 and 46.7 degrees) and reaches no drawn op-amp any more.
+     - tia_ac and filter_ac at every corner with the op-amps extracted. The filter op-amp's own configuration plants Rz one track low in its layout script, so that its lower head lands on n1, and catches it in LVS. The former schematic fault, which set rz = 0 on the filter's instance, failed pm_filter at each corner (44.7, 43.3 and 46.7 degrees) and reaches no drawn op-amp any more.
    * - R5
      - The CI time was underestimated, mainly the filter settling of the tone bench and the device count of the midscale bench.
      - Serious
