@@ -851,7 +851,7 @@ whole_tone's third harmonic (-74.1, -75.6 and -72.7 dBc at tt, slow and fast) wa
 
 Played from rest at midscale, the tone left a start transient near 60 LSB. The table file therefore starts with a lead-in of 16 codes and enters the period at code 195, both chosen on a model of the filter, which leaves about 13 LSB at tt. With the THD near -82 dBc the window check needs that transient well settled. On 38.4 us records (``signoff sim signoff/pendith.toml whole_tone`` at tt and at slow, each run alone), a record ending at 34.4 us read 0.43 and 0.56 dB against the 0.5 dB of tone_settled, and one ending at 36.4 us read 0.17 and 0.002 dB, so the record is 36.4 us.
 
-HD2 now leads at every corner, and it is the filter buffer's own second harmonic, which the old floor hid. A copy of the tt deck with ``set xtrtol=7``, which keeps ngspice from lowering trtol to 1 for the XSPICE devices, read 0.2 dB lower THD and ran no faster on one thread, so the bench keeps ngspice's own choice.
+HD2 now leads at every corner, and it is the filter buffer's own second harmonic, which the old floor hid. A copy of the tt deck with ``set xtrtol=7``, which keeps ngspice from lowering trtol to 1 for the XSPICE devices, was run once by hand. On one thread it reached 24 us of the 38.4 us record after 11 minutes, no faster than the bench's 16.5 minutes for the whole record, so the trial was stopped there. A first run of it on two threads had read a THD 0.2 dB lower. The bench keeps ngspice's own choice.
 
 Loop and DC benches in gmin stepping
 ------------------------------------
@@ -861,7 +861,7 @@ filter_ac took 3.2 minutes at tt once it ran the loop at codes 0, 256 and 510 an
 Op-amp rows outside their loops
 -------------------------------
 
-The TIA op-amp's own row ran the cell as a follower with 2.5 pF, which read 5 to 4 degrees above the real TIA loop (pm_tia). Its bench now breaks the loop at the op-amp output inside the TIA's own network: Rf of the drawn size from out to inn, the summing node's capacitance at inn, the DAC current as a sink at codes 0 and 510, inp at vcm, and the filter with its rated load on out. It reads below pm_tia at every corner. The summing node's capacitance is a typed value (451 fF at code 0, and 2.64 pF at code 510, the largest over the corners), measured at 10 MHz on the extracted switch block and array, so it does not follow a redrawn array by itself. The filter and dump variants' benches load their cells with their real next stage in the same way.
+The TIA op-amp's own row ran the cell as a follower with 2.5 pF, which read 4 to 5 degrees above the real TIA loop (pm_tia). Its bench now breaks the loop at the op-amp output inside the TIA's own network: Rf of the drawn size from out to inn, the summing node's capacitance at inn, the DAC current as a sink at codes 0 and 510, inp at vcm, and the filter with its rated load on out. It reads below pm_tia at every corner. The summing node's capacitance is a typed value (451 fF at code 0, and 2.64 pF at code 510, the largest over the corners), measured at 10 MHz on the extracted switch block and array, so it does not follow a redrawn array by itself. The filter and dump variants' benches load their cells with their real next stage in the same way.
 
 Filter tail under Vdsat at code 0
 ---------------------------------
