@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The first landing was then reviewed with the waveforms of one CI run, which added the cases R7 to R10 and m9 to m13. The built specification was reviewed in turn, with short runs at tt and slow, which added R11 to R17 and m14 to m20. The table keeps each finding, its fix and the run that covers it.
+The plan of Pendith was reviewed before design work began, by reading and hand calculation with short numerical models of the split, the channels and the filter. A second review of the plan later added the case R6. The dump node follower that fixes it changes the architecture, and its stability at both ends of the code range is covered by its own row. The first landing was then reviewed with the waveforms of one CI run, which added the cases R7 to R10 and m9 to m13. The built specification was reviewed in turn, with short runs at tt and slow, which added R11 to R17 and m14 to m20. The drawn core was reviewed with one full CI run, which added R18 to R23 and m21 to m27. The table keeps each finding, its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,72 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Minor
      - The picture colours each unit by its bit, hatches channel B, and labels each line once in a key.
      - ``make layout-picture``, doc/pendith_array.png
+
+   * - R18
+     - CI took 65.2 minutes and 320 CPU minutes on a slow day (193 on another), set by whole_mid with the routed logic on transistors at every corner, whole_tone, and the model's planted fault, which reran the model's 60 runs. A CI machine may have 2 cores and 120 minutes.
+     - Serious
+     - whole_mid runs the routed logic in d_cosim at every corner, through the same 1 ohm and 200 pF supply as whole_tone. The power row's figure comes from whole_power, the whole circuit with the routed logic on transistors at tt alone, over one dither period after the dither starts. The crossed bit lines fail the project row thd_nominal, the model without mismatch, so the fault reruns three runs. The loop and core DC benches solve their operating points by source stepping, and dac_skew and agreement were cut to what they measure.
+     - The CI time table in the README, and residual_power (whole_power's own residual at tt) beside whole_mid's residual
+   * - R19
+     - The TIA op-amp's own row ran the cell as a follower with 2.5 pF and read 4 to 5 degrees above the real TIA loop, so a drawing change could pass the cell and fail pm_tia.
+     - Serious
+     - opamp_tia_ol breaks the loop at the op-amp output inside the TIA's own network (Rf from out to inn, the summing node's capacitance at inn, the DAC current as a sink at codes 0 and 510, inp at vcm, the filter on out) and judges the worse code. The filter and dump variants' benches carry their real next stage.
+     - opamp_tia_pm, opamp_filter_pm and opamp_dump_pm at every corner, each below the loop row that it bounds (pm_tia, pm_filter, pm_dump)
+   * - R20
+     - The drawn Rf's row compared the C-only extraction with the same kit device, so it read 0.0 by construction and repeated LVS's size check.
+     - Serious
+     - The row says so beside it, with a hand estimate of the heads' contacts and Metal1 (at most 3.6 ohm, 0.3 % of 1.18 kohm, beyond the 17.5 ohm a head that the kit's model holds). The cell has a row that its drawing can move, rf_cap, its whole extracted capacitance to the substrate against 20 fF, where 100 fF at the summing node costs the TIA loop about half a degree.
+     - rf and rf_cap of the Rf configuration at every corner, and its planted strip length slip
+   * - R21
+     - The datasheet gave the output offset from nominal runs, while the filter op-amp's pair alone spreads its input offset by 0.98 mV sigma over seeds.
+     - Serious
+     - core_dc takes the core's operating points at codes 0 and 510 on 20 seeds at every corner and prints the offset at code 0 and the gain error. Their mean and 3 sigma are records of the main configuration and figures of the datasheet. The pair stays, because a larger pair costs the filter's HD2.
+     - core_dc, rows core_offset_mean, core_offset_3sigma, core_gain_error_mean and core_gain_error_3sigma
+   * - R22
+     - The dither gain and the least gain over the seeds were given from three different runs in the README, the datasheet and the pending list.
+     - Serious for a release
+     - Every figure of the README, the datasheet's table of electrical characteristics and signoff/pending comes from one named CI run.
+     - The README, the datasheet and signoff/pending
+   * - R23
+     - whole_tone's third harmonic was the plain rounded test tone's own floor (-73.5 dBc after the filter), so the transistor THD said nothing below that floor.
+     - Serious
+     - A script rounds each of the table's 320 samples up or down so that its quantization error has no component at harmonics 2 to 5 over the period (floor -121.7 dBc, -131.1 dBc after the filter). whole_tone and the model both play it, with a lead-in that puts the filter near its steady state. The plain table's floor stays in the datasheet as what a plain look-up table gives.
+     - tests/test_tone_table.py (the plain floor as a known answer, the nulled floor, garbled tables refused), whole_tone at every corner with tone_settled, and the model's nulled figures beside whole_tone's in the README
+   * - m21
+     - ``make tone`` on a fresh clone ran 19 minutes and then stopped because matplotlib was missing, and CI's pip install failed where Debian's python3 is first on PATH.
+     - Minor
+     - ``make setup`` (scripts/setup.sh) makes a virtual environment in build/venv with NumPy, pytest and matplotlib, installing python3-venv where it is missing, and CI runs it. The Makefile puts that environment first on PATH, and ``make tone`` checks its imports before the run.
+     - .ci/run on a clean clone with an empty HOME
+   * - m22
+     - dac_skew switched channel A only, and switches_skew loaded the bit lines with typed capacitances.
+     - Minor
+     - dac_skew switches bits 0 and 7 of both channels and judges the worse. switches_skew loads the bit lines with the extracted array, which its configuration now lists beside the switch block.
+     - bit_skew and switches_skew at every corner
+   * - m23
+     - filter_match compared no harmonic at slow and fast, because none was above -90 dBc there, so the row read 0.
+     - Minor
+     - The row always compares HD2 and HD3, and any higher harmonic above -90 dBc in either, and fails when HD2 or HD3 is missing.
+     - filter_match at every corner, and tests/test_model_agreement.py
+   * - m24
+     - filter_track ran codes 256 and 510 only, and the filter op-amp's tail sits 36 mV under Vdsat at code 0 at slow.
+     - Minor
+     - filter_track runs codes 0 to 510. The tail is left as it is, because a wider pair or a shorter tail costs the filter's HD2, and the row's text gives the range where it is back in saturation (from about code 70 at slow).
+     - filter_track at every corner
+   * - m25
+     - The two Rz slips were Metal3 straps across the resistor, a deliberate short, and the TIA pair slip's header did not say what its hunk does.
+     - Minor
+     - The filter op-amp's slip places Rz one track low, so that its lower head lands on n1. The dump op-amp's slip puts the stack under Cc's bottom plate on the n2 track. The TIA slip's header says that half of the inn device drains into n2.
+     - The faults of the three op-amp configurations, each caught by LVS
+   * - m26
+     - The TIA's output carried up to about 0.55 mA on a 0.3 um Metal2 track, and no current density was checked.
+     - Minor
+     - The kit allows 0.6 mA on Metal2 at 0.3 um and 2 mA/um above it, and 0.4 mA a via (process specification, section 2.15). The TIA op-amp draws 0.65 mA at code 510 at fast, so every op-amp's output is one 0.9 um Metal2 band, rated 1.8 mA, and the layout script stops if the band falls under 0.65 mA.
+     - The op-amp configurations' DRC and LVS, and the layout script's own check
+   * - m27
+     - The flow's input window read only the first path group, rst_n's removal check, and missed the code paths' hold.
+     - Minor
+     - The flow times each input over every path group at both corners and writes a table by input, and the datasheet gives the window of each input.
+     - logic_flow (input_setup_ns and input_hold_ns, the worst over every input)
 
 Loop margins
 ------------
