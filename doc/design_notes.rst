@@ -867,3 +867,8 @@ Filter tail under Vdsat at code 0
 ---------------------------------
 
 filter_track now takes the worst move of out - vtia over codes 0, 128, 256, 382 and 510. At slow the filter op-amp's tail is 38 mV under Vdsat at code 0 and back in saturation from about code 70, and that bend sets the slow figure (0.46 LSB against 0.5). A wider pair or a shorter tail would close it, but each cost the filter's HD2, so the circuit is unchanged and the row's text gives the range.
+
+Bit currents in one operating point
+-----------------------------------
+
+The model's bit-current run took an operating point with each of the 16 bits on alone, 14.8 s of its 27 s a point at tt. The unit sources share only their gate (vbu) and ground, and iout is held by a source, so a bit's current does not depend on the other bits' switches. The run now puts a 0 V source in each bit line and takes two operating points, every bit off and every bit on, and gives each bit the all-off current plus its bit line's current. On the run folder of seed 1 at tt, run by hand with ngspice, every bit current moved by at most 4.4e-7 of itself (0.00005 LSB on bit 7), and the deck took 7.5 s in place of 14.2 s.
