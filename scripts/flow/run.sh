@@ -28,14 +28,14 @@ orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" --no-print-directory
     DESIGN_CONFIG="$root/scripts/flow/config.mk" WORK_HOME="$work" FLOW_HOME="$FLOW_HOME"
     NUM_CORES="$threads" OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)")
 
-# Run each stage of the stock flow
-# The last target is the final report, which extracts the routed design and
-# writes the final netlist, with no GDS.
-for stage in synth floorplan place cts route final; do
-    echo "flow: $stage"
-    target="$stage"
-    [ "$stage" = final ] && target="$logs/6_report.log"
-    "${orfs[@]}" "$target" >> "$work/flow.log" 2>&1 || fail "stage $stage, see $work/flow.log"
+# Run the stock flow to its final report in one make run
+# The final report extracts the routed design and writes the final netlist,
+# with no GDS. One run in place of one a stage saves the Makefile's own start-up,
+# about 14 s a run.
+echo "flow: synthesis, floorplan, placement, clock tree, routing and final report"
+"${orfs[@]}" "$logs/6_report.log" >> "$work/flow.log" 2>&1 || fail "see $work/flow.log"
+for stage in 1_synth 2_floorplan 3_place 4_cts 5_route 6_final; do
+    [ -s "$results/$stage.odb" ] || fail "no $stage.odb in $results"
 done
 [ -s "$results/6_final.v" ] || fail "no final netlist in $results"
 
