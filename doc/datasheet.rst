@@ -224,7 +224,7 @@ Release rst_n once the output has settled. The first clock edge after release ch
 Electrical characteristics
 --------------------------
 
-Every figure of the table comes from the CI run of commit 30cb805 on a clean clone (``signoff run`` on every configuration in signoff/), with the array, the switch block, the three op-amps and Rf drawn and extracted (capacitance only) and the bias, the filter's passives and the wiring between blocks as schematics. Three rows come from benches outside CI, run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` before the switches, op-amps and Rf were drawn, and their source says so. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner. The source says whether a figure comes from the model or the transistors, which blocks were drawn, and which bench made it.
+Every figure of the table comes from the CI run of commit fd41384 on a clean clone (``signoff run`` on every configuration in signoff/), with the array, the switch block, the three op-amps and Rf drawn and extracted (capacitance only) and the bias, the filter's passives and the wiring between blocks as schematics. Three rows come from benches outside CI, run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` before the switches, op-amps and Rf were drawn, and their source says so. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner, except the output offset and gain error, which give the mean and mean plus or minus 3 sigma over the seeds. The supply power is run at tt alone, as the specification sets it there. The source says whether a figure comes from the model or the transistors, which blocks were drawn, and which bench made it.
 
 .. list-table::
    :header-rows: 1
@@ -259,19 +259,19 @@ Every figure of the table comes from the CI run of commit 30cb805 on a clean clo
      - mV
      - drawn core, schematic filter (agreement)
    * - Output at code 0, above 0.46 x vdd
-     - nominal devices
-     - 0.59
-     - 0.59
-     - 0.72
+     - 20 seeds, mean at tt, and mean - 3 sigma and mean + 3 sigma, the extremes over the corners
+     - -3.50
+     - 0.50
+     - 4.49
      - mV
-     - drawn core, schematic filter (agreement)
+     - drawn core, schematic filter (core_dc)
    * - Gain error of the 0 to 510 step
-     - against 510 x 0.5 uA x 1.18 kohm, iref 10 uA
-     - -5.3
-     - 2.5
-     - 9.5
+     - against 510 x 0.5 uA x 1.18 kohm, iref 10 uA, 20 seeds as above
+     - 1.20
+     - 2.66
+     - 4.12
      - %
-     - drawn core, schematic filter (agreement)
+     - drawn core, schematic filter (core_dc)
    * - Static INL of each channel
      - dither off, worst of 20 seeds
      - 
@@ -308,17 +308,17 @@ Every figure of the table comes from the CI run of commit 30cb805 on a clean clo
      - dB
      - model (model, make thd-gain)
    * - THD on transistors
-     - plain 50 kHz tone, nominal devices
+     - harmonic-nulled 50 kHz table, nominal devices
      - 
-     - -73.2
-     - -71.5
+     - -82.0
+     - -79.3
      - dBc
-     - drawn core, routed logic in d_cosim (whole_tone); the plain tone's own floor after the filter is -73.5 dBc
+     - drawn core, routed logic in d_cosim (whole_tone); a plain rounded table's own floor after the filter is -73.5 dBc
    * - Second harmonic on transistors
      - same run
      - 
-     - -82.5
-     - -79.9
+     - -82.1
+     - -79.4
      - dBc
      - same (whole_tone)
    * - Filter alone, second harmonic
@@ -329,12 +329,12 @@ Every figure of the table comes from the CI run of commit 30cb805 on a clean clo
      - dBc
      - drawn filter op-amp, schematic passives (filter_tone)
    * - Dither residual at the output
-     - code 256, nominal devices, peak to peak, drift removed
+     - code 256, nominal devices, peak to peak, drift removed, 1 ohm and 200 pF of supply
      - 
-     - 0.007
-     - 0.008
+     - 0.061
+     - 0.073
      - LSB
-     - drawn core, routed logic on transistors (whole_mid)
+     - drawn core, routed logic in d_cosim (whole_mid); 0.008 LSB at tt from an ideal supply with the logic on transistors (whole_power)
    * - Dither residual with mismatch
      - code 256, worst of 20 seeds, peak to peak
      - 
@@ -364,19 +364,19 @@ Every figure of the table comes from the CI run of commit 30cb805 on a clean clo
      - LSB ns
      - schematic core with the extracted array, commit 99be018 (dac_glitch, outside CI)
    * - Bit skew, bit 7 against bit 0
-     - at half of each bit's current
-     - 0.010
-     - 0.021
+     - at half of each bit's current, worse channel
+     - 0.014
+     - 0.022
      - 0.048
      - ns
      - extracted array and switch block (dac_skew); bit 7 switches first
    * - Supply power
-     - code 256, dither running
-     - 0.863
-     - 1.005
-     - 1.128
+     - code 256, dither running, one dither period
+     - 
+     - 1.003
+     - 
      - mW
-     - drawn core, routed logic on transistors (whole_mid)
+     - drawn core, routed logic on transistors, tt only (whole_power)
    * - Filter -3 dB frequency
      - rated load
      - 123.7
@@ -392,17 +392,17 @@ Every figure of the table comes from the CI run of commit 30cb805 on a clean clo
      - deg
      - drawn core (tia_ac)
    * - Phase margin, filter loop
-     - worse of codes 256 and 510, rated load
-     - 66.6
-     - 71.9
+     - worst of codes 0, 256 and 510, rated load
+     - 65.7
+     - 70.7
      - 
      - deg
      - drawn core (filter_ac)
-   * - Filter tracking, codes 256 to 510
-     - move of out - vtia
+   * - Filter tracking, codes 0 to 510
+     - largest move of out - vtia over codes 0, 128, 256, 382 and 510
      - 
-     - 0.11
-     - 0.18
+     - 0.23
+     - 0.45
      - LSB
      - drawn core (filter_ac)
    * - Phase margin, dump node follower
@@ -586,8 +586,9 @@ The following have not been run, or have been run only in part, and you should n
 
 - Noise with the dither running. ngspice has no periodic noise analysis, so the figure above is a ``.noise`` estimate with the dither stopped.
 - The loop margins, THD and residual at reference currents other than 10 uA, and at codes with dither on outside 127 to 383.
-- Supply rejection. Every bench but whole_mid feeds vdd through 1 ohm with 200 pF at the pin, and whole_mid runs from an ideal supply.
-- The transistor THD at any tone but the plain 50 kHz test tone, and the transistor THD with mismatch, which the model carries instead.
+- Supply rejection. Every whole-circuit bench but whole_power feeds vdd through 1 ohm with 200 pF at the pin, and whole_power runs from an ideal supply. The residual through the supply resistance (whole_mid, 0.061 LSB at tt) is several times the one from an ideal supply (whole_power, 0.008 LSB), which shows that clock-rate supply current reaches the output.
+- The transistor THD at any tone but the harmonic-nulled 50 kHz table, and the transistor THD with mismatch, which the model carries instead.
+- The supply power at the slow and fast corners, because whole_power runs at tt alone.
 - The bias, the filter's passives and the dump node's hold capacitor in layout, and the drawn blocks placed together. The drawn cells' DRC leaves out the antenna and density rules, and their rows were run without mismatch except the array's.
 - Timing of the logic at corners other than the kit's slow and fast Liberty corners, and gate-level races, because the gate-level runs in Icarus use cell models with no delays.
 
@@ -604,11 +605,11 @@ Only SIGNOFF PASS is signed off, and the sign-off of the main configuration ends
      - Figure
      - Reason
    * - thd_gain
-     - least gain -1.8 dB over 60 seeds, 12.1 dB on the seed worst without dither
+     - least gain 1.14 dB over 60 seeds, 12.1 dB on the seed worst without dither
      - signoff holds the 6 dB bar on every seed, and seeds that already sit near the test tone's quantization floor gain little. The specification holds it on the seed worst without dither, which the project check ``make thd-gain`` judges in CI, and which meets it at every corner.
    * - pendith_array_units
      - 2^k units on each bit line, 102 dummies
      - LVS allows 1 % in the size of merged parallel devices, so one unit more or less on a bit-7 line passes it. A project test counts the units in the extracted netlist in CI.
-   * - whole_mid_supply (the project's own)
-     -
-     - The midscale bench runs from an ideal supply, because with a supply resistance ngspice stopped at a clock edge in every variant tried.
+   * - ci_time (the project's own)
+     - 
+     - The CI is over its budget of 30 minutes on 8 cores and 150 CPU minutes, so it does not yet fit a CI machine of 2 cores and 120 minutes.

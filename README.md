@@ -19,92 +19,108 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 30cb805, 8 cores, empty HOME). The unit array, the switch block, the three op-amps and Rf are drawn and extracted (capacitance only), and every bench that holds them simulates the extraction. The bias, the filter's passives, the hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks. In the From column, "drawn core" means all of the drawn blocks that the bench holds. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_mid runs it on transistors, and whole_tone runs it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs on the drawn core at the same corner and seed. The datasheet, doc/datasheet.rst, is the user guide; its table of electrical characteristics still holds the figures of an earlier run, and says so.
+Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit fd41384, 8 cores, empty HOME), unless its row names another run. The unit array, the switch block, the three op-amps and Rf are drawn and extracted (capacitance only), and every bench that holds them simulates the extraction. The bias, the filter's passives, the hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks. In the From column, "drawn core" means all of the drawn blocks that the bench holds. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_power runs it on transistors, and whole_mid and whole_tone run it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs on the drawn core at the same corner and seed. The datasheet, doc/datasheet.rst, is the user guide, and its table of electrical characteristics comes from the same run.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
 | thd: dithered THD of the 50 kHz tone, worst of 20 seeds | at most -56 dBc | -76.3 | -77.1 | -75.0 | model | model, block runs on the drawn core |
 | thd_stretch: the same figure against the stretch goal | at most -62 dBc | -76.3 | -77.1 | -75.0 | model | model, block runs on the drawn core |
+| thd_nominal: dithered THD without mismatch (project row) | at most -56 dBc | -80.3 | -81.4 | -78.8 | model | model, block runs on the drawn core |
 | thd_plain: undithered THD, worst of 20 seeds (record) | none | -65.1 | -65.5 | -65.0 | model | model, block runs on the drawn core |
 | thd_gain on the seed worst without dither (`make thd-gain`) | at least 6 dB | 16.1 | 17.0 | 12.1 | model | model, block runs on the drawn core |
 | agreement: model against transistors, 16 codes from 127 to 383 | at most 0.25 LSB | 0.021 | 0.049 | 0.026 | agreement | model and drawn core |
-| bow: the same error less the line through its end codes (project row) | at most 0.1 LSB | 0.008 | 0.007 | 0.007 | agreement | model and drawn core |
-| filter_match: model's filter against the transistor filter, HD2 to HD5 above -90 dBc (project row) | at most 2 dB | 0.03 | 0 | 0 | agreement | model and drawn filter op-amp |
-| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output | at most -56 dBc | -73.2 | -74.9 | -71.5 | whole_tone | drawn core, routed logic in d_cosim |
-| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.016 | 0.005 | 0.003 | whole_tone | drawn core, routed logic in d_cosim |
-| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.007 | 0.008 | 0.006 | whole_mid | drawn core, routed logic on transistors |
-| power: supply power with the dither running | at most 1.8 mW | 1.005 | 0.863 | 1.128 | whole_mid | drawn core, routed logic on transistors |
+| bow: the same error less the line through its end codes (project row) | at most 0.1 LSB | 0.007 | 0.007 | 0.008 | agreement | model and drawn core |
+| filter_match: model's filter against the transistor filter, HD2, HD3 and any harmonic above -90 dBc (project row) | at most 2 dB | 0.56 | 0.69 | 0.13 | agreement | model and drawn filter op-amp |
+| tone_thd_tt, tone_thd: THD of the 50 kHz tone at the filter output, harmonic-nulled table | at most -56 dBc | -82.0 | -82.8 | -79.3 | whole_tone | drawn core, routed logic in d_cosim |
+| tone_settled: THD change with the window 2 us earlier (project row) | at most 0.5 dB | 0.165 | 0.027 | 0.024 | whole_tone | drawn core, routed logic in d_cosim |
+| residual: dither residual at the filter output, code 256 | at most 0.5 LSB p-p | 0.061 | 0.054 | 0.073 | whole_mid | drawn core, routed logic in d_cosim |
+| power: supply power with the dither running | at most 1.8 mW | 1.003 | | | whole_power | drawn core, routed logic on transistors |
+| residual_power: residual of the same run (project row) | at most 0.5 LSB p-p | 0.008 | | | whole_power | drawn core, routed logic on transistors |
 | inl: static INL of each channel through pendith_dac, worst of 20 seeds | at most 1.0 LSB | 0.267 | 0.304 | 0.226 | array_dc | drawn array and switch block |
-| array_inl: INL of the array alone, bit lines at vcm, worst of 20 seeds | at most 1.0 LSB | 0.264 | 0.285 | 0.225 | array_inl | drawn array |
-| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 72.2 | 79.0 | 67.7 | tia_ac | drawn core |
-| pm_filter: filter buffer loop, worse of codes 256 and 510 | at least 60 deg | 71.9 | 75.9 | 66.6 | filter_ac | drawn core |
+| pm_tia: TIA loop, worse of codes 0 and 510 | at least 60 deg | 72.2 | 78.9 | 67.7 | tia_ac | drawn core |
+| pm_filter: filter buffer loop, worst of codes 0, 256 and 510 | at least 60 deg | 70.7 | 71.0 | 65.7 | filter_ac | drawn core |
 | f3db: filter -3 dB frequency | 110 to 200 kHz | 148.6 | 123.7 | 181.0 | filter_ac | drawn core |
-| filter_track: move of out - vtia between codes 256 and 510 (project row) | at most 0.5 LSB | 0.11 | 0.18 | 0.07 | filter_ac | drawn core |
-| filter_hd2: filter alone on a clean 50 kHz sine (stretch) | at most -85 dBc | -89.6 | -91.4 | -89.8 | filter_tone | drawn filter op-amp |
+| filter_track: largest move of out - vtia over codes 0 to 510 (project row) | at most 0.5 LSB | 0.23 | 0.45 | 0.14 | filter_ac | drawn core |
+| filter_hd2: filter alone on a clean 50 kHz sine (stretch) | at most -85 dBc | -89.6 | -91.4 | -89.7 | filter_tone | drawn filter op-amp |
 | pm_dump: dump node follower loop (project row) | at least 60 deg | 73.8 | 78.8 | 67.6 | dump_ac | drawn core |
-| bit_skew: bit 7 against bit 0 at half current (project row) | at most 0.2 ns | 0.021 | 0.048 | 0.010 | dac_skew | drawn array and switch block |
+| bit_skew: bit 7 against bit 0 at half current, worse channel (project row) | at most 0.2 ns | 0.022 | 0.048 | 0.014 | dac_skew | drawn array and switch block |
+| core offset at code 0 above 0.46 x vdd, mean and mean +- 3 sigma of 20 seeds (record) | none | 0.50, -3.50 to 4.49 mV | | | core_dc | drawn core |
+| core gain error of the 0 to 510 step, mean and mean +- 3 sigma of 20 seeds (record) | none | 2.66, 1.20 to 4.12 % | | | core_dc | drawn core |
 | logic_bench, logic_reset: failures and unknown outputs of the logic testbench | 0 and 0 | 0 and 0 | | | logic_tb | RTL and routed netlist in Icarus |
 | flow_setup, flow_hold: worst slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 41.31 and 0.111 | | | logic_flow | routed logic |
 | flow_routing: routing and antenna violations | 0 | 0 | | | logic_flow | routed logic |
 
-The drawn blocks' own rows are in the section "Drawn blocks" below. In the drawn switch block bit 7 switches before bit 0 (by 0.021, 0.048 and 0.010 ns), and dac_skew judges the magnitude.
+The drawn blocks' own rows are in the section "Drawn blocks" below. In the drawn switch block bit 7 switches before bit 0 in both channels, and dac_skew judges the magnitude of the worse channel.
 
-The transistor tone's THD sits near its stimulus: the plain test tone (320 rounded codes a period) has a quantization floor of -73.5 dBc after the filter by itself (-72 dBc at fast), and its third harmonic, -74.1, -75.6 and -72.7 dBc at tt, slow and fast, is that floor. Its second harmonic reads -82.5, -84.4 and -79.9 dBc. The model carries the tone with a TPDF dither of 1 LSB, which turns the floor into noise.
+The transistor tone plays a harmonic-nulled code table: each of the 320 samples of the 50 kHz period is rounded up or down so that the table's quantization error has no component at harmonics 2 to 5 (`scripts/tone_table.py`, floor -121.7 dBc, -131.1 dBc after the filter). A plain rounded table has a floor of -69.5 dBc, or -73.5 dBc after the filter, which is what a plain look-up table gives. whole_tone's THD is therefore the circuit's own, and it is led by the filter buffer's second harmonic. The model runs the same nulled table without mismatch beside its dithered records, so the two compare harmonic by harmonic on one stimulus:
 
-The power row holds at the typical corner only, as the specification does, and the slow and fast figures are records. The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The same window read raw, with the drift of the mean left in, gives 0.025, 0.017 and 0.024 LSB, because the mean still settles after the dither starts. The 40 us midscale run at slow (`make drift`, outside CI) shows where it settles. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, reads at most 0.054, 0.041 and 0.067 LSB over the 20 seeds at tt, slow and fast. All three planted faults of the main configuration are caught in this run: the filter's C1 tied to vss fails f3db, the crossed bit lines 6 and 7 of channel A fail thd, and the odd LSB given to the higher channel fails logic_bench. Each drawn block's own configuration passes DRC, LVS and extraction, and catches its own planted layout slip (section "Drawn blocks"). LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
+| Harmonic (dBc) | model tt | whole_tone tt | model slow | whole_tone slow | model fast | whole_tone fast |
+|---|---|---|---|---|---|---|
+| HD2 | -82.1 | -82.1 | -83.8 | -82.9 | -79.8 | -79.4 |
+| HD3 | -106.5 | -101.4 | -98.4 | -100.9 | -112.9 | -103.1 |
+| HD4 | -125.3 | -106.7 | -112.2 | -106.1 | -135.2 | -104.7 |
+| HD5 | -118.9 | -113.0 | -107.5 | -111.4 | -124.2 | -107.1 |
+| THD | -82.1 | -82.0 | -83.7 | -82.8 | -79.8 | -79.3 |
 
-The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that already sit near the test tone's quantization floor gain less than 6 dB (21 of 60 in this run, the least 1.14 dB). The specification holds the bar on the seed worst without dither, so the row stays open with a reason that starts with 'tool:', and `make thd-gain` (scripts/thd_gain.py), which CI runs after sign-off, reads signoff's spec/values.csv and judges that seed at each corner. It is seed 18 at tt and slow and seed 4 at fast in this run. The worst seeds differ from the earlier run's, because the redrawn op-amps changed the extracted netlist and each seed's mismatch draws moved with it.
+Both sides come from the CI run above: the model bench's nominal run at each corner (the one that the row thd_nominal reads) and whole_tone. HD2 agrees within 1 dB. HD3 to HD5 lie below -98 dBc and up to 30 dB apart (design notes, section "Model and transistors below -98 dBc").
+
+The power row holds at the typical corner only, as the specification does. whole_power runs the routed logic on transistors from an ideal supply over one dither period from the dither's first step, and whole_mid runs the logic in d_cosim at every corner through 1 ohm and 200 pF of supply, which is why its residual is larger: the clock-rate current through the supply's resistance reaches the output (design notes, section "Midscale and power benches split for CI time"). The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, is printed for each seed as a record. All three planted faults of the main configuration are caught in this run: the filter's C1 tied to vss fails f3db, the crossed bit lines 6 and 7 of channel A fail thd_nominal, and the odd LSB given to the higher channel fails logic_bench. Each drawn block's own configuration passes DRC, LVS and extraction, and catches its own planted layout slip (section "Drawn blocks"). LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
+
+The row thd_gain is held by signoff on every one of the 20 seeds, and seeds that already sit near the test tone's quantization floor gain less than 6 dB (21 of 60 in this run, the least 1.14 dB). The specification holds the bar on the seed worst without dither, so the row stays open with a reason that starts with 'tool:', and `make thd-gain` (scripts/thd_gain.py), which CI runs after sign-off, reads signoff's spec/values.csv and judges that seed at each corner. It is seed 18 at tt and slow and seed 4 at fast in this run.
 
 ### Records outside CI
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Offset at code 0 against 0.46 x vdd | 0.59 mV | 0.59 mV | 0.72 mV | agreement, in CI |
-| Gain error of the 0 to 510 step against 510 x 0.5 uA x 1.18 kohm | 2.5 % | 9.5 % | -5.3 % | agreement, in CI |
-| DNL of each channel, worst of 20 seeds | 0.50 LSB | 0.56 LSB | 0.43 LSB | array_dc, in CI |
 | Midscale mean against its settled value, from 2.5 to 4.5 us of the run (reset released at 0.1 us) | | +0.031 LSB | | mid_drift, `make drift` |
 | Midscale mean from 10.5 us on | | within 0.001 LSB | | mid_drift, `make drift` |
 | Dither shift of the mean TIA output | 0.059 LSB | 0.158 LSB | 0.071 LSB | dither_charge, `make dither` |
 | Output within 1 LSB after power-up | 9.3 us | 13.4 us | 9.4 us | startup |
 | Full scale against iref, 8 to 12 uA | within 0.6 % | within 0.4 % | within 0.8 % | iref_range |
 
-The offset and gain error come from the agreement bench's transistor run, the DNL from the same bit currents as the inl row, and the others from `signoff sim signoff/pendith.toml BENCH` on the circuits before the switches, op-amps and Rf were drawn (schematic with the extracted array). They were not rerun on the drawn core. The gain error follows the rppd of Rf and the unit current over the corners, since the reference is a fixed 10 uA.
+These come from `signoff sim signoff/pendith.toml BENCH` on the circuits before the switches, op-amps and Rf were drawn (schematic with the extracted array), and were not rerun on the drawn core.
 
 ## Drawn blocks
 
 The blocks nearest the signal are drawn by short KLayout scripts from the kit's device cells (`make layout`), each a leaf cell with its own configuration of kind analog. Every bench of the main configuration that holds a drawn block simulates its C-only extraction. The bias, the filter's resistors and capacitors, the dump node's hold capacitor and the wiring between blocks are still schematics, and the blocks are not yet placed together.
 
-| Cell | Area (um2) | Own row | tt | slow | fast | Planted slip, caught by |
+| Cell | Area (um2) | Own rows | tt | slow | fast | Planted slip, caught by |
 |---|---|---|---|---|---|---|
-| pendith_array | 116280 | array_inl, at most 1.0 LSB over 20 seeds | 0.264 | 0.285 | 0.225 | a unit's drain on the db7 line, LVS |
-| pendith_switches | 8403 | switches_skew, at most 0.2 ns | 0.020 | 0.050 | 0.007 | bit 3 of channel B's drivers on the wrong switches, LVS |
-| pendith_opamp_tia | 14810 | opamp_tia_pm, follower with 2.5 pF, at least 60 deg | 77.3 | 82.6 | 71.4 | one pair drain on n2, LVS |
-| pendith_opamp_filter | 12574 | opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 deg | 70.9 | 75.7 | 64.4 | a Metal3 strap across Rz, LVS |
-| pendith_opamp_dump | 10980 | opamp_dump_pm, follower with 5 pF, at least 60 deg | 71.5 | 78.5 | 63.4 | a Metal3 strap across Rz, LVS |
+| pendith_array | 116276 | array_inl, at most 1.0 LSB over 20 seeds | 0.264 | 0.285 | 0.225 | a unit's drain on the db7 line, LVS |
+| pendith_switches | 8402 | switches_skew, bit lines loaded by the extracted array, at most 0.2 ns | 0.019 | 0.049 | 0.015 | bit 3 of channel B's drivers on the wrong switches, LVS |
+| pendith_opamp_tia | 14810 | opamp_tia_pm, loop broken inside the TIA's network at codes 0 and 510, at least 60 deg | 69.5 | 73.7 | 65.4 | half of the inn device drained into n2, LVS |
+| pendith_opamp_filter | 12574 | opamp_filter_pm, the filter loop with its rated load at codes 0, 256 and 510, at least 60 deg | 70.6 | 70.7 | 65.5 | Rz one track low, its lower head on n1, LVS |
+| pendith_opamp_dump | 10980 | opamp_dump_pm, the follower with its hold capacitor and the dump node's load, at least 60 deg | 71.3 | 76.8 | 64.6 | the stack under Cc's bottom plate on the n2 track, LVS |
 | pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
+| | | rf_cap, extracted capacitance to the substrate, at most 20 fF | 3.20 | 3.20 | 3.20 | |
 
-The rows' figures (ns, degrees and percent) come from the same CI run of commit 30cb805, each on its extracted block. The op-amps are drawn with wider fingers on their PMOS devices and input pairs, and 2 um fingers on every device that mirrors the bias unit (109, 77 and 50 devices in the extraction). The drawn cells add up to about 163,200 um2, as the sign-off prints each cell's area (CELL.area_um2). Each passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
+The rows' figures (LSB, ns, degrees, percent and fF) come from the same CI run of commit fd41384, each on its extracted block. The row rf repeats LVS's size check and reads 0.0 by construction, because the C-only extraction holds the same kit device as the reference strip. The heads' contacts and Metal1 straps, which neither LVS nor that row sees, add at most about 3.6 ohm (0.3 % of 1.18 kohm) by hand estimate from the kit's contact and sheet resistances. rf_cap is the row that the drawing can move. Every op-amp's output is one 0.9 um Metal2 band, rated 1.8 mA by the kit's current-density rule, against 0.65 mA drawn by the TIA at code 510 at fast. Each cell passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
 
 ## Release
 
-Only SIGNOFF PASS is signed off. The drawn blocks' configurations end SIGNOFF PASS, and the main configuration ends SIGNOFF OPEN, so no release can be cut. signoff/pending holds two items that start with 'tool:' and two of the project's own:
+Only SIGNOFF PASS is signed off. The drawn blocks' configurations end SIGNOFF PASS, and the main configuration ends SIGNOFF OPEN, so no release can be cut. signoff/pending holds two items that start with 'tool:' and one of the project's own:
 
 - thd_gain, judged on every seed by signoff and on the seed worst without dither by `make thd-gain`;
 - pendith_array_units, the array's unit count that LVS can't see, which tests/test_count_units.py counts in CI;
-- whole_mid_supply: whole_mid runs from an ideal supply, because it stopped at a clock edge in every variant fed through a supply resistance (design notes, section "Midscale bench stops with a resistive supply"). whole_tone, mid_drift and startup run through 1 ohm with 200 pF at the pin.
-- ci_time: the CI takes 40.1 minutes and 193 CPU minutes on 8 cores, over its budget (section "CI time").
+- ci_time: the CI is over its budget of 30 minutes on 8 cores and 150 CPU minutes (section "CI time").
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus shim (ivlng), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and Python 3 with NumPy and pytest. `make plots` and the spectrum picture of `make tone` also need matplotlib. The project also needs `signoff`, the sign-off command installed on this machine. Its last line decides: only SIGNOFF PASS is signed off.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus shim (ivlng), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and Python 3 with its venv module. The project also needs `signoff`, the sign-off command installed on this machine. Its last line decides: only SIGNOFF PASS is signed off.
 
-Run the main job, the 50 kHz tone on transistors at the typical corner (the logic goes through the flow and the array is drawn first):
+Make the Python environment of the scripts and tests first, as CI does. It installs NumPy, pytest and matplotlib into build/venv (and Debian's python3-venv where the venv module is missing), and the Makefile puts that environment first on PATH:
+
+```
+make setup
+```
+
+Run the main job, the 50 kHz tone on transistors at the typical corner (the logic goes through the flow and the blocks are drawn first):
 
 ```
 make tone
 ```
 
-It prints the simulated time every 4 us of the 38.4 us record (about 7 minutes), then the THD and harmonics, and draws the spectrum of the last tone period in build/tone_tt.png. `make tone CORNER=slow` runs another corner.
+It checks that NumPy and matplotlib import before it starts, prints the simulated time every 4 us of the 36.4 us record (about 16 minutes of one core at tt when run alone, 16.5 minutes for a 38.4 us record in the run behind the design notes' section "Transistor tone at its stimulus's floor"), then the THD and harmonics, and draws the spectrum of the last tone period in build/tone_tt.png. `make tone CORNER=slow` runs another corner.
 
 Run the project's own tests (the measurement scripts, the model, the logic netlist converter and the array's unit count):
 
@@ -112,7 +128,7 @@ Run the project's own tests (the measurement scripts, the model, the logic netli
 make test
 ```
 
-`make signoff` runs `signoff run` on the main configuration, signoff/pendith.toml, and beside it, one after another, on the drawn blocks' own configurations (signoff/pendith_array.toml, pendith_switches.toml, pendith_opamp_tia.toml, pendith_opamp_filter.toml, pendith_opamp_dump.toml and pendith_rf.toml). `.ci/run` does all of it from a clean clone. `make layout` draws every drawn block into build/layout (`make layout-array`, `layout-switches`, `layout-opamp` and `layout-rf` draw one each), `make units` counts the array's units in the extracted netlist, and `make layout-picture` redraws the blocks' pictures in doc/ from their GDS. `make flow` runs the logic's flow alone into build/flow, `make thd-gain` judges the dither gain on the last sign-off run, and `make plots` redraws the datasheet's curves in doc/plots from it. `make dither`, `make drift` and `make crossings` run the benches that stay out of CI, and the benches iref_range, startup, dac_glitch and noise_out run by `signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`. `make pending` prints the open items.
+`make signoff` runs `signoff run` on the main configuration, signoff/pendith.toml, and beside it, one after another, on the drawn blocks' own configurations (signoff/pendith_array.toml, pendith_switches.toml, pendith_opamp_tia.toml, pendith_opamp_filter.toml, pendith_opamp_dump.toml and pendith_rf.toml). `.ci/run` does all of it from a clean clone. `make layout` draws every drawn block into build/layout (`make layout-array`, `layout-switches`, `layout-opamp` and `layout-rf` draw one each), `make units` counts the array's units in the extracted netlist, and `make layout-picture` redraws the blocks' pictures in doc/ from their GDS. `make mid` runs whole_mid and `make power` runs whole_power, `make flow` runs the logic's flow alone into build/flow, `make thd-gain` judges the dither gain on the last sign-off run, and `make plots` redraws the datasheet's curves in doc/plots from it. `make dither`, `make drift` and `make crossings` run the benches that stay out of CI, and the benches iref_range, startup, dac_glitch and noise_out run by `signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`. `make pending` prints the open items.
 
 ## Layout of the repository
 
