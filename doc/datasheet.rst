@@ -546,19 +546,19 @@ Each cell passes the kit's DRC deck with zero errors and matches its schematic i
      - array_inl, at most 1.0 LSB over 20 seeds
      - a bit-7 unit's drain strapped to the db7 line, LVS
    * - pendith_switches
-     - switches_skew, bit 7 against bit 0, at most 0.2 ns
+     - switches_skew, bit 7 against bit 0 with the bit lines loaded by the extracted array, at most 0.2 ns
      - the drivers of bit 3 of channel B drawn to the wrong switches, LVS
    * - pendith_opamp_tia
-     - opamp_tia_pm, follower with 2.5 pF, at least 60 degrees
-     - one pair cell's drain on n2 in place of n1, LVS
+     - opamp_tia_pm, the loop broken inside the TIA's own network at codes 0 and 510, at least 60 degrees
+     - half of the inn device drained into n2, LVS
    * - pendith_opamp_filter
-     - opamp_filter_pm, follower with 10 pF and 100 kohm, at least 60 degrees
-     - a Metal3 strap across Rz, LVS
+     - opamp_filter_pm, the filter loop with its rated load at codes 0, 256 and 510, at least 60 degrees
+     - Rz placed one track low, so that its lower head lands on n1, LVS
    * - pendith_opamp_dump
-     - opamp_dump_pm, follower with the 5 pF hold capacitor, at least 60 degrees
-     - a Metal3 strap across Rz, LVS
+     - opamp_dump_pm, the follower with its 5 pF hold capacitor and the dump node's load, at least 60 degrees
+     - the stack under Cc's bottom plate on the n2 track, LVS
    * - pendith_rf
-     - rf, the drawn strip within 1 % of the kit strip of the gain budget's size
+     - rf, the drawn strip within 1 % of the kit strip of the gain budget's size, which repeats LVS's size check, and rf_cap, its extracted capacitance to the substrate, at most 20 fF
      - the strip drawn 8.38 um long in place of 8.83 um, the row rf (and LVS)
 
 .. image:: pendith_array.png
