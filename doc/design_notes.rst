@@ -872,3 +872,13 @@ Bit currents in one operating point
 -----------------------------------
 
 The model's bit-current run took an operating point with each of the 16 bits on alone, 14.8 s of its 27 s a point at tt. The unit sources share only their gate (vbu) and ground, and iout is held by a source, so a bit's current does not depend on the other bits' switches. The run now puts a 0 V source in each bit line and takes two operating points, every bit off and every bit on, and gives each bit the all-off current plus its bit line's current. On the run folder of seed 1 at tt, run by hand with ngspice, every bit current moved by at most 4.4e-7 of itself (0.00005 LSB on bit 7), and the deck took 7.5 s in place of 14.2 s.
+
+Model and transistors below -98 dBc
+-----------------------------------
+
+On the harmonic-nulled table without mismatch, the model and whole_tone agree in HD2 within 1 dB at every corner, and differ by 2.5 to 31 dB in HD3 to HD5, which lie between -98 and -135 dBc on both sides (table in the README, from the CI run of commit fd41384). At those levels a harmonic is a few thousandths of an LSB at the output. The transistor runs carry the start transient that tone_settled bounds (a 0.02 to 0.16 dB move of a THD of -82 dBc corresponds to harmonics near -100 dBc), and the model's filter carries only the second and third order terms of the buffer fitted from a short tone run, so neither side resolves these harmonics. The cause has not been isolated further, and no row holds them.
+
+Power bench at a looser time-step tolerance
+-------------------------------------------
+
+A 0.7 us copy of whole_power at tt with ``trtol=20``, run once by hand against the same copy at the default, took 209 s in place of 468 s with 171 time points in place of 1,716 over the 0.2 to 0.7 us window, and ran without a stop. Its mean supply current over those eight clocks, integrated over the time points, read 806.4 uA against 831.8 uA, 3 % low, because the large steps miss part of the logic's switching charge. The bench keeps the default tolerance.
