@@ -871,7 +871,7 @@ filter_track now takes the worst move of out - vtia over codes 0, 128, 256, 382 
 Bit currents in one operating point
 -----------------------------------
 
-The model's bit-current run took an operating point with each of the 16 bits on alone, 14.8 s of its 27 s a point at tt. The unit sources share only their gate (vbu) and ground, and iout is held by a source, so a bit's current does not depend on the other bits' switches. The run now puts a 0 V source in each bit line and takes two operating points, every bit off and every bit on, and gives each bit the all-off current plus its bit line's current. On the run folder of seed 1 at tt, run by hand with ngspice, every bit current moved by at most 4.4e-7 of itself (0.00005 LSB on bit 7), and the deck took 7.5 s in place of 14.2 s.
+The model's bit-current run takes an operating point with each of the 16 bits on alone, 14.8 s of its 27 s a point at tt. A version that put a 0 V source in each bit line, with pendith_array and pendith_switches placed in the deck directly, took two operating points (every bit off, every bit on) in 7.5 s and moved every bit current by at most 4.4e-7 of itself on seed 1 at tt. In the CI run of commit fd41384 the planted fault dac_bitlines_crossed was then not caught, because its patch crosses the bit lines inside pendith_dac, which that deck no longer held, so the model's figures could no longer see a wiring slip between the array and the switches. The deck is back to one operating point a bit through pendith_dac.
 
 Model and transistors below -98 dBc
 -----------------------------------
