@@ -224,7 +224,7 @@ Release rst_n once the output has settled. The first clock edge after release ch
 Electrical characteristics
 --------------------------
 
-Every figure of the table comes from the CI run of commit fd41384 on a clean clone (``signoff run`` on every configuration in signoff/), with the array, the switch block, the three op-amps and Rf drawn and extracted (capacitance only) and the bias, the filter's passives and the wiring between blocks as schematics. Three rows come from benches outside CI, run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` before the switches, op-amps and Rf were drawn, and their source says so. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner, except the output offset and gain error, which give the mean and mean plus or minus 3 sigma over the seeds. The supply power is run at tt alone, as the specification sets it there. The source says whether a figure comes from the model or the transistors, which blocks were drawn, and which bench made it.
+Every figure of the table comes from the CI run of commit 2b43905 on a clean clone, except the output offset and gain error, which come from the CI run of commit fd41384, the first to run them at every corner (``signoff run`` on every configuration in signoff/), with the array, the switch block, the three op-amps and Rf drawn and extracted (capacitance only) and the bias, the filter's passives and the wiring between blocks as schematics. Three rows come from benches outside CI, run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` before the switches, op-amps and Rf were drawn, and their source says so. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner, except the output offset and gain error, which give the mean and mean plus or minus 3 sigma over the seeds. The supply power is run at tt alone, as the specification sets it there. The source says whether a figure comes from the model or the transistors, which blocks were drawn, and which bench made it.
 
 .. list-table::
    :header-rows: 1
@@ -262,14 +262,14 @@ Every figure of the table comes from the CI run of commit fd41384 on a clean clo
      - 20 seeds, mean at tt, and mean - 3 sigma and mean + 3 sigma, the extremes over the corners
      - -3.50
      - 0.50
-     - 4.49
+     - 4.66
      - mV
      - drawn core, schematic filter (core_dc)
    * - Gain error of the 0 to 510 step
      - against 510 x 0.5 uA x 1.18 kohm, iref 10 uA, 20 seeds as above
-     - 1.20
+     - -6.37
      - 2.66
-     - 4.12
+     - 11.41
      - %
      - drawn core, schematic filter (core_dc)
    * - Static INL of each channel

@@ -876,9 +876,14 @@ The model's bit-current run takes an operating point with each of the 16 bits on
 Model and transistors below -98 dBc
 -----------------------------------
 
-On the harmonic-nulled table without mismatch, the model and whole_tone agree in HD2 within 1 dB at every corner, and differ by 2.5 to 31 dB in HD3 to HD5, which lie between -98 and -135 dBc on both sides (table in the README, from the CI run of commit fd41384). At those levels a harmonic is a few thousandths of an LSB at the output. The transistor runs carry the start transient that tone_settled bounds (a 0.02 to 0.16 dB move of a THD of -82 dBc corresponds to harmonics near -100 dBc), and the model's filter carries only the second and third order terms of the buffer fitted from a short tone run, so neither side resolves these harmonics. The cause has not been isolated further, and no row holds them.
+On the harmonic-nulled table without mismatch, the model and whole_tone agree in HD2 within 1 dB at every corner, and differ by 2.5 to 31 dB in HD3 to HD5, which lie between -98 and -135 dBc on both sides (table in the README, from the CI run of commit 2b43905). At those levels a harmonic is a few thousandths of an LSB at the output. The transistor runs carry the start transient that tone_settled bounds (a 0.02 to 0.16 dB move of a THD of -82 dBc corresponds to harmonics near -100 dBc), and the model's filter carries only the second and third order terms of the buffer fitted from a short tone run, so neither side resolves these harmonics. The cause has not been isolated further, and no row holds them.
 
 Power bench at a looser time-step tolerance
 -------------------------------------------
 
 A 0.7 us copy of whole_power at tt with ``trtol=20``, run once by hand against the same copy at the default, took 209 s in place of 468 s with 171 time points in place of 1,716 over the 0.2 to 0.7 us window, and ran without a stop. Its mean supply current over those eight clocks, integrated over the time points, read 806.4 uA against 831.8 uA, 3 % low, because the large steps miss part of the logic's switching charge. The bench keeps the default tolerance.
+
+CI still over its budget
+------------------------
+
+With the midscale bench split and the model's fault aimed at its nominal runs, the CI run of commit 2b43905 took 44.4 minutes and 215 CPU minutes, against 30 minutes and 150 CPU minutes. The sign-off starts its runs in the order of the rows that use them, locked rows first, so the 60 mismatch runs of array_dc and the 63 runs of the model go before whole_power, which started 14.7 minutes into the run and took 28 minutes beside the other runs. whole_tone took 65 run minutes at three corners and the model 45. Taking the bit currents in two operating points cut the model to 22 run minutes and the wall time to 36.7 minutes, but it missed a planted fault and was withdrawn (section "Bit currents in one operating point"). The item stays open as ci_time. The levers left are whole_power's cost a clock with the logic on transistors and whole_tone's 36.4 us record at every corner.

@@ -19,7 +19,7 @@ The unit sources are NMOS sinks that pull current out of the TIA summing node, w
 
 ## Results
 
-Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit fd41384, 8 cores, empty HOME), unless its row names another run. The unit array, the switch block, the three op-amps and Rf are drawn and extracted (capacitance only), and every bench that holds them simulates the extraction. The bias, the filter's passives, the hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks. In the From column, "drawn core" means all of the drawn blocks that the bench holds. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_power runs it on transistors, and whole_mid and whole_tone run it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs on the drawn core at the same corner and seed. The datasheet, doc/datasheet.rst, is the user guide, and its table of electrical characteristics comes from the same run.
+Every figure below comes from one full CI run of `.ci/run` on a clean clone on this machine (commit 2b43905, 8 cores, empty HOME), unless its row names another run. The unit array, the switch block, the three op-amps and Rf are drawn and extracted (capacitance only), and every bench that holds them simulates the extraction. The bias, the filter's passives, the hold capacitor and the wiring between blocks are schematics, with estimated loads on the wires between blocks. In the From column, "drawn core" means all of the drawn blocks that the bench holds. The logic is the routed netlist of the kit's OpenROAD flow with its extracted net capacitance: whole_power runs it on transistors, and whole_mid and whole_tone run it in d_cosim. The model takes its bit currents, its TIA transfer, its filter and the filter buffer's distortion from block runs on the drawn core at the same corner and seed. The datasheet, doc/datasheet.rst, is the user guide, and its table of electrical characteristics comes from the same run.
 
 | Row | Limit | tt | slow | fast | Bench | From |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,8 @@ Every figure below comes from one full CI run of `.ci/run` on a clean clone on t
 | filter_hd2: filter alone on a clean 50 kHz sine (stretch) | at most -85 dBc | -89.6 | -91.4 | -89.7 | filter_tone | drawn filter op-amp |
 | pm_dump: dump node follower loop (project row) | at least 60 deg | 73.8 | 78.8 | 67.6 | dump_ac | drawn core |
 | bit_skew: bit 7 against bit 0 at half current, worse channel (project row) | at most 0.2 ns | 0.022 | 0.048 | 0.014 | dac_skew | drawn array and switch block |
-| core offset at code 0 above 0.46 x vdd, mean and mean +- 3 sigma of 20 seeds (record) | none | 0.50, -3.50 to 4.49 mV | | | core_dc | drawn core |
-| core gain error of the 0 to 510 step, mean and mean +- 3 sigma of 20 seeds (record) | none | 2.66, 1.20 to 4.12 % | | | core_dc | drawn core |
+| core offset at code 0 above 0.46 x vdd, mean and mean +- 3 sigma of 20 seeds (record, CI run of commit fd41384) | none | 0.50, -3.50 to 4.49 mV | 0.51, -3.46 to 4.48 mV | 0.61, -3.44 to 4.66 mV | core_dc | drawn core |
+| core gain error of the 0 to 510 step, mean and mean +- 3 sigma of 20 seeds (record, CI run of commit fd41384) | none | 2.66, 1.20 to 4.12 % | 9.76, 8.11 to 11.41 % | -5.10, -6.37 to -3.84 % | core_dc | drawn core |
 | logic_bench, logic_reset: failures and unknown outputs of the logic testbench | 0 and 0 | 0 and 0 | | | logic_tb | RTL and routed netlist in Icarus |
 | flow_setup, flow_hold: worst slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 41.31 and 0.111 | | | logic_flow | routed logic |
 | flow_routing: routing and antenna violations | 0 | 0 | | | logic_flow | routed logic |
@@ -62,7 +62,7 @@ The transistor tone plays a harmonic-nulled code table: each of the 320 samples 
 | HD5 | -118.9 | -113.0 | -107.5 | -111.4 | -124.2 | -107.1 |
 | THD | -82.1 | -82.0 | -83.7 | -82.8 | -79.8 | -79.3 |
 
-Both sides come from the CI run above: the model bench's nominal run at each corner (the one that the row thd_nominal reads) and whole_tone. HD2 agrees within 1 dB. HD3 to HD5 lie below -98 dBc and up to 30 dB apart (design notes, section "Model and transistors below -98 dBc").
+Both sides come from the CI run above: the model bench's nominal run at each corner (the one that the row thd_nominal reads) and whole_tone. HD2 agrees within 1 dB. HD3 to HD5 lie below -98 dBc and up to 31 dB apart (design notes, section "Model and transistors below -98 dBc").
 
 The power row holds at the typical corner only, as the specification does. whole_power runs the routed logic on transistors from an ideal supply over one dither period from the dither's first step, and whole_mid runs the logic in d_cosim at every corner through 1 ohm and 200 pF of supply, which is why its residual is larger: the clock-rate current through the supply's resistance reaches the output (design notes, section "Midscale and power benches split for CI time"). The residual is the peak to peak of the filter output over one dither period after the straight line between the window's ends is removed. The model's own midscale residual, which carries the mismatch that the nominal transistor runs leave out, is printed for each seed as a record. All three planted faults of the main configuration are caught in this run: the filter's C1 tied to vss fails f3db, the crossed bit lines 6 and 7 of channel A fail thd_nominal, and the odd LSB given to the higher channel fails logic_bench. Each drawn block's own configuration passes DRC, LVS and extraction, and catches its own planted layout slip (section "Drawn blocks"). LVS allows 1 % in the size of merged parallel devices, so `make test` counts the units on every bit line of the extracted array and catches a planted bit-7 unit drawn as a dummy.
 
@@ -94,7 +94,7 @@ The blocks nearest the signal are drawn by short KLayout scripts from the kit's 
 | pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
 | | | rf_cap, extracted capacitance to the substrate, at most 20 fF | 3.20 | 3.20 | 3.20 | |
 
-The rows' figures (LSB, ns, degrees, percent and fF) come from the same CI run of commit fd41384, each on its extracted block. The row rf repeats LVS's size check and reads 0.0 by construction, because the C-only extraction holds the same kit device as the reference strip. The heads' contacts and Metal1 straps, which neither LVS nor that row sees, add at most about 3.6 ohm (0.3 % of 1.18 kohm) by hand estimate from the kit's contact and sheet resistances. rf_cap is the row that the drawing can move. Every op-amp's output is one 0.9 um Metal2 band, rated 1.8 mA by the kit's current-density rule, against 0.65 mA drawn by the TIA at code 510 at fast. Each cell passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
+The rows' figures (LSB, ns, degrees, percent and fF) come from the same CI run of commit 2b43905, each on its extracted block. The row rf repeats LVS's size check and reads 0.0 by construction, because the C-only extraction holds the same kit device as the reference strip. The heads' contacts and Metal1 straps, which neither LVS nor that row sees, add at most about 3.6 ohm (0.3 % of 1.18 kohm) by hand estimate from the kit's contact and sheet resistances. rf_cap is the row that the drawing can move. Every op-amp's output is one 0.9 um Metal2 band, rated 1.8 mA by the kit's current-density rule, against 0.65 mA drawn by the TIA at code 510 at fast. Each cell passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
 
 ## Release
 
@@ -145,21 +145,21 @@ make test
 
 ## CI time
 
-The CI run of commit 30cb805 on a clean clone took 40.1 minutes of wall time and 193 CPU minutes (11,607 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, with nothing else running. Two later runs of the same circuits and benches, on commits 6dd9676 and 5deae3e, took 39.6 and 46.0 minutes (192 and 209 CPU minutes) with identical figures, so the machine's own speed varies by about 15 % from run to run. That is still over the budget of 30 minutes and 180 CPU minutes, and it stands as the open item ci_time in signoff/pending. The build and the drawing took 3 minutes. The main configuration took 1570 s for its rows and 658 s for its faults, and the drawn blocks' six configurations ran beside it (their checks took 536 s in all), with the tests beside them.
+The CI run of commit 2b43905 on a clean clone took 44.4 minutes of wall time and 215 CPU minutes (12,921 s of user and system time of `.ci/run` and every process under it, from `/usr/bin/time -v`) on this machine's 8 cores, with nothing else running, and exited 0. That is over the budget of 30 minutes on 8 cores and 150 CPU minutes, and it stands as the open item ci_time in signoff/pending. The build took 5 minutes, the main configuration's rows 2274 s and its faults 86 s, and the drawn blocks' six configurations ran beside it, one after another, with the tests beside them.
 
 | Bench | Runs | Minutes | Drawn blocks it holds |
 |---|---|---|---|
-| whole_mid | 3 | 63.5 | all, with the routed logic on transistors |
-| whole_tone | 3 | 52.0 | all |
-| model (rows) | 60 | 27.8 | all, in the block runs |
-| model (fault dac_bitlines_crossed) | 60 | 21.5 | all, in the block runs |
-| agreement | 3 | 9.7 | all |
-| array_dc | 60 | 8.3 | array and switches |
-| dac_skew | 3 | 6.8 | array and switches |
-| filter_ac, tia_ac, dump_ac, filter_tone | 12 | 8.3 | all |
-| filter_ac (fault filter_c1_grounded) | 3 | 3.5 | all |
-| logic_flow, logic_tb | 2 | 1.4 | none |
+| whole_tone | 3 | 65 | all, routed logic in d_cosim |
+| model | 63 | 45 | all, in the block runs |
+| whole_power | 1 | 28 | all, routed logic on transistors |
+| array_dc | 60 | 13 | array and switches |
+| agreement | 3 | 8 | all |
+| whole_mid | 3 | 7 | all, routed logic in d_cosim |
+| dac_skew | 3 | 6 | array and switches |
+| core_dc | 20 | 3 | all |
+| filter_ac, tia_ac, dump_ac, filter_tone | 12 | 4 | all |
+| logic_flow, logic_tb | 2 | 2 | none |
 
-Each figure is the time from the start to the end of each run's folder, summed over the runs. Each run is one ngspice or Python process on one thread, but the rows' stage runs more processes than there are cores (eight workers, the drawn blocks' configurations, the tests, and the Icarus side of each d_cosim run), so the long runs' figures overstate their CPU: whole_tone took 10 to 11.4 minutes a corner by hand with six runs side by side, against 17 minutes here. The sign-off runs the benches with mismatch samples first, so whole_mid starts 4.5 minutes into the rows' stage, and its 21 to 23.5 minutes set the stage's end. The fault stage gives each of the three faults a third of the workers (two on 8 cores), so the crossed bit lines rerun the model's 60 runs on two workers in 11 minutes. dither_charge, mid_drift, noise_out, iref_range, startup and dac_glitch run outside CI, by `make dither`, `make drift` and `signoff sim`, and the crossings by `make crossings`.
+Each figure is the time from the start to the end of each run's folder, summed over the runs, with six workers on the main configuration and one on the drawn blocks' configurations. Runs side by side slow each other, so the same runs take less alone: whole_tone took 16.5 minutes at tt and 21.3 at slow, and whole_power 23.5 minutes at tt, each by `signoff sim` with two or three other runs on the machine. The sign-off starts the runs in the order of the rows that use them, the locked rows first, so the mismatch runs of array_dc and the model go before whole_power. whole_power started 14.7 minutes into the run and ended 28 minutes later, which set the wall time. On a machine of 2 cores, the estimate is the CPU time over two plus the serial tail, about 108 plus 5 minutes.
 
-Since the CI run of commit 64ffc2d (54.5 minutes, 246 CPU minutes), the op-amps' redrawing has cut their devices from 446 to 236, the model's TIA and filter block runs take DC sweeps in place of an operating point for each point, and whole_mid's record is 0.2 us shorter (design notes, sections "Op-amps with wider fingers on the PMOS devices and pairs", "Model block runs in gmin stepping" and "Midscale bench after the op-amps' redrawing"). whole_mid is the lever that is left: the solver settings that ran it 1.8 to 3.3 times faster stopped at a clock edge.
+A second run, of commit fd41384, took 36.7 minutes and 177 CPU minutes with two changes: the flow runs to its final report in one make run (2.5 minutes in place of 3 for the logic build), and the model's bit currents came from two operating points in place of 17 (22 run minutes in place of 45, so whole_power started 10.4 minutes in). That run failed, because the faster bit-current deck no longer held pendith_dac and so missed the planted crossed bit lines (design notes, section "Bit currents in one operating point"). The deck is back, and HEAD differs from that run only there. Against the earlier run of the same machine (commit 30cb805, 193 CPU minutes), the changes were: whole_mid runs the logic in d_cosim (7 run minutes for three corners, where the logic on transistors took 63.5), whole_power adds one such run at tt, the crossed bit lines rerun three model runs in place of sixty, the loop and core benches solve their operating points by source stepping, and whole_tone plays the nulled table on a 36.4 us record.
