@@ -78,7 +78,7 @@ rload out 0 100k
 * Settle 16 us from the tone's start at 0.34 us, then run one tone period of 320 clocks.
 * The tone is the harmonic-nulled table. Played from rest at midscale it would leave a
 * transient near 60 LSB, which decays with the filter's poles (1.5 us at tt, 1.8 us at
-* slow), so the table file adds a lead-in of a few codes and a start code chosen on a
+* slow), so the table file adds a preamble of a few codes and a start code chosen on a
 * model of the filter. The transient then starts near 13 LSB at tt, as measured.
 * On 38.4 us records at tt and slow, the window check of a record ending at 36.4 us read
 * 0.165 and 0.002 dB, and of one ending at 34.4 us 0.426 and 0.561 dB.

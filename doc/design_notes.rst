@@ -849,7 +849,7 @@ Transistor tone at its stimulus's floor
 
 whole_tone's third harmonic (-74.1, -75.6 and -72.7 dBc at tt, slow and fast) was the plain rounded table's own quantization floor, -73.5 dBc after the filter, so the figure could not show the circuit. ``scripts/tone_table.py`` now rounds each of the 320 samples up or down so that the table's quantization error has no component at harmonics 2 to 5 over the period. It flips the rounding of sample pairs half a period apart, which keeps the even harmonics at zero, and 36 of 320 samples are flipped. The nulled table's floor is -121.7 dBc, and -131.1 dBc after a nominal filter. The build writes it into build/logic, and both the d_cosim wrapper and the model play it.
 
-Played from rest at midscale, the tone left a start transient near 60 LSB. The table file therefore starts with a lead-in of 16 codes and enters the period at code 195, both chosen on a model of the filter, which leaves about 13 LSB at tt. With the THD near -82 dBc the window check needs that transient well settled. On 38.4 us records (``signoff sim signoff/pendith.toml whole_tone`` at tt and at slow, each run alone), a record ending at 34.4 us read 0.43 and 0.56 dB against the 0.5 dB of tone_settled, and one ending at 36.4 us read 0.17 and 0.002 dB, so the record is 36.4 us.
+Played from rest at midscale, the tone left a start transient near 60 LSB. The table file therefore starts with a preamble of 16 codes and enters the period at code 195, both chosen on a model of the filter, which leaves about 13 LSB at tt. With the THD near -82 dBc the window check needs that transient well settled. On 38.4 us records (``signoff sim signoff/pendith.toml whole_tone`` at tt and at slow, each run alone), a record ending at 34.4 us read 0.43 and 0.56 dB against the 0.5 dB of tone_settled, and one ending at 36.4 us read 0.17 and 0.002 dB, so the record is 36.4 us.
 
 HD2 now leads at every corner, and it is the filter buffer's own second harmonic, which the old floor hid. A copy of the tt deck with ``set xtrtol=7``, which keeps ngspice from lowering trtol to 1 for the XSPICE devices, was run once by hand. On one thread it reached 24 us of the 38.4 us record after 11 minutes, no faster than the bench's 16.5 minutes for the whole record, so the trial was stopped there. A first run of it on two threads had read a THD 0.2 dB lower. The bench keeps ngspice's own choice.
 

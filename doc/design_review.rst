@@ -227,7 +227,7 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
    * - R23
      - whole_tone's third harmonic was the plain rounded test tone's own floor (-73.5 dBc after the filter), so the transistor THD said nothing below that floor.
      - Serious
-     - A script rounds each of the table's 320 samples up or down so that its quantization error has no component at harmonics 2 to 5 over the period (floor -121.7 dBc, -131.1 dBc after the filter). whole_tone and the model both play it, with a lead-in that puts the filter near its steady state. The plain table's floor stays in the datasheet as what a plain look-up table gives.
+     - A script rounds each of the table's 320 samples up or down so that its quantization error has no component at harmonics 2 to 5 over the period (floor -121.7 dBc, -131.1 dBc after the filter). whole_tone and the model both play it, with a preamble that puts the filter near its steady state. The plain table's floor stays in the datasheet as what a plain look-up table gives.
      - tests/test_tone_table.py (the plain floor as a known answer, the nulled floor, garbled tables refused), whole_tone at every corner with tone_settled, and the model's nulled figures beside whole_tone's in the README
    * - m21
      - ``make tone`` on a fresh clone ran 19 minutes and then stopped because matplotlib was missing, and CI's pip install failed where Debian's python3 is first on PATH.

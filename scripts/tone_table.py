@@ -23,7 +23,7 @@ CLOCK = 16e6
 FILTER_HZ = 148e3
 FILTER_Q = 1 / math.sqrt(2)
 
-# Filters that the lead-in must suit, a spread wider than the corners' 124 to 181 kHz
+# Filters that the preamble must suit, a spread wider than the corners' 124 to 181 kHz
 LEAD_FILTERS_HZ = (115e3, 124e3, 135e3, 148e3, 165e3, 181e3, 195e3)
 LEAD_FILTERS_Q = (0.67, FILTER_Q, 0.745)
 LEAD_CLOCKS = (0, 4, 8, 12, 16)
@@ -196,7 +196,7 @@ def lead_filters():
 
 
 def lead_system(filters, clocks):
-    """Every filter's end state from rest at midscale, its response to each lead-in code, and
+    """Every filter's end state from rest at midscale, its response to each preamble code, and
     its weight, the decay of its start transient at the reference time."""
     rows = []
     rest = []
@@ -213,7 +213,7 @@ def lead_system(filters, clocks):
 
 
 def fit_lead(system, targets):
-    """Codes of a lead-in that bring the filters near their targets, by coordinate descent on whole codes."""
+    """Codes of a preamble that bring the filters near their targets, by coordinate descent on whole codes."""
     matrix, rest, weights = system
     clocks = matrix.shape[1]
     matrix = weights[:, None] * matrix
@@ -234,15 +234,15 @@ def fit_lead(system, targets):
 
 
 def lead_mismatch(system, targets, lead):
-    """Distance of each filter's state, after the lead-in from rest, from the tone's own trajectory."""
+    """Distance of each filter's state, after the preamble from rest, from the tone's own trajectory."""
     matrix, rest, _ = system
     error = matrix @ np.asarray(lead, dtype=float) + rest - targets
     return np.hypot(error[0::2], error[1::2])
 
 
 def lead_in(codes):
-    """The table's start index and a short lead-in from rest at midscale that leave the least
-    start transient, judged on the worst filter at the reference time after the lead-in begins."""
+    """The table's start index and a short preamble from rest at midscale that leave the least
+    start transient, judged on the worst filter at the reference time after the preamble begins."""
     filters = lead_filters()
     steady = [periodic_state(transition, hold, codes) for transition, hold, _ in filters]
     taus = np.array([tau for _, _, tau in filters])
@@ -260,21 +260,21 @@ def lead_in(codes):
 
 
 def start_transient(codes, start, lead, f0):
-    """Start transient in codes, from rest at midscale through the lead-in, on one Butterworth filter."""
+    """Start transient in codes, from rest at midscale through the preamble, on one Butterworth filter."""
     transition, hold = fits.hold_equivalent(f0, FILTER_Q, CLOCK)
     system = lead_system([(transition, hold, 1.0)], len(lead))
     return float(lead_mismatch(system, periodic_state(transition, hold, codes)[start], lead)[0])
 
 
 def write_table(path, codes, start, lead):
-    lines = [f"// Pendith tone table, {len(codes)} codes a period, played from code {start} after {len(lead)} lead-in codes",
+    lines = [f"// Pendith tone table, {len(codes)} codes a period, played from code {start} after {len(lead)} preamble codes",
              f"// clocks {len(codes)}", f"// start {start}", f"// lead {len(lead)}"]
     lines += [f"{int(code):03x}" for code in list(lead) + list(codes)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_table(path):
-    """Return the period, the start index and the lead-in of a table file."""
+    """Return the period, the start index and the preamble of a table file."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
@@ -302,9 +302,9 @@ def read_table(path):
         raise ToneTableError(f"{path} gives no {', '.join(missing)}")
     clocks, start, lead = header["clocks"], header["start"], header["lead"]
     if clocks < 2 * max(HARMONICS) + 2 or lead < 0 or not 0 <= start < clocks:
-        raise ToneTableError(f"{path}: a period of {clocks}, a start of {start} and a lead-in of {lead} don't fit")
+        raise ToneTableError(f"{path}: a period of {clocks}, a start of {start} and a preamble of {lead} don't fit")
     if len(words) != lead + clocks:
-        raise ToneTableError(f"{path} holds {len(words)} codes, not {lead} lead-in codes and a period of {clocks}")
+        raise ToneTableError(f"{path} holds {len(words)} codes, not {lead} preamble codes and a period of {clocks}")
     codes = np.array(words, dtype=int)
     if codes.min() < LOWEST_CODE or codes.max() > HIGHEST_CODE:
         raise ToneTableError(f"{path} reaches codes {codes.min()} to {codes.max()}, outside {LOWEST_CODE} to {HIGHEST_CODE}")
@@ -335,7 +335,7 @@ def main(argv=None):
         if args.check:
             table = read_table(args.check)
             report(f"{args.check}: {len(table['codes'])}-code", table["codes"])
-            print(f"{args.check}: start {table['start']}, {len(table['lead'])} lead-in codes")
+            print(f"{args.check}: start {table['start']}, {len(table['lead'])} preamble codes")
             return 0
         if args.clocks < 2 * max(HARMONICS) + 2:
             raise ToneTableError(f"a table of {args.clocks} codes can't carry harmonic {max(HARMONICS)}")
@@ -351,9 +351,9 @@ def main(argv=None):
         print(f"nulled table: {int(np.sum(nulled != plain))} of {args.clocks} samples rounded the other way,"
               f" codes {nulled.min()} to {nulled.max()}")
 
-        # Choose the start and lead-in that settle soonest
+        # Choose the start and preamble that settle soonest
         start, lead = lead_in(nulled)
-        print(f"start at code {start} after a lead-in of {len(lead)} codes {' '.join(str(code) for code in lead)}")
+        print(f"start at code {start} after a preamble of {len(lead)} codes {' '.join(str(code) for code in lead)}")
         for f0 in (124e3, FILTER_HZ, 181e3):
             print(f"start transient at {f0 * 1e-3:.0f} kHz: {start_transient(nulled, 0, [], f0):.1f} codes from code 0,"
                   f" {start_transient(nulled, start, lead, f0):.1f} codes with this start")

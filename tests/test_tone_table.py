@@ -91,7 +91,7 @@ def test_lead_in_shortens_the_start_transient(written):
     for f0 in (124e3, 148e3):
         plain = tone_table.start_transient(table["codes"], 0, [], f0)
         chosen = tone_table.start_transient(table["codes"], table["start"], table["lead"], f0)
-        print(f"start transient at {f0 * 1e-3:.0f} kHz: {plain:.1f} codes from code 0, {chosen:.1f} with the lead-in")
+        print(f"start transient at {f0 * 1e-3:.0f} kHz: {plain:.1f} codes from code 0, {chosen:.1f} with the preamble")
         assert chosen < plain / 3
 
 

@@ -36,7 +36,7 @@ module pendith_cosim #(
 
     localparam int SEQUENCE_CLOCKS = LEAD_CLOCKS + TONE_CLOCKS;
 
-    // The table file holds the lead-in and then one period. The last entry
+    // The table file holds the preamble and then one period. The last entry
     // must stay unknown, which shows that the file held no code too many.
     logic [8:0] sequence_codes [0:SEQUENCE_CLOCKS];
     logic [8:0] code;
@@ -45,7 +45,7 @@ module pendith_cosim #(
     wire  [7:0] a;
     wire  [7:0] b;
 
-    // Play the lead-in once, then the period from its start code
+    // Play the preamble once, then the period from its start code
     function automatic logic [8:0] sequence_code(int place);
         if (place < LEAD_CLOCKS) return sequence_codes[place];
         return sequence_codes[LEAD_CLOCKS + (TONE_START + place - LEAD_CLOCKS) % TONE_CLOCKS];

@@ -73,8 +73,8 @@ def tone_codes(periods, amplitude=AMPLITUDE, seed=TPDF_SEED):
 
 
 def nulled_codes(path=TONE_TABLE, periods=SETTLE_PERIODS + NULLED_PERIODS):
-    """The nulled table's lead-in and then whole periods from its start code, as whole_tone plays it,
-    and the number of lead-in codes."""
+    """The nulled table's preamble and then whole periods from its start code, as whole_tone plays it,
+    and the number of preamble codes."""
     try:
         table = tone_table.read_table(path)
     except tone_table.ToneTableError as error:
