@@ -27,8 +27,8 @@ btemp tempc 0 v=temper
 * The band runs from 1 kHz to 1 MHz. It holds the 50 kHz tone, its harmonics up
 * to the fifth and the filter's roll-off, while the synchronous demodulation of
 * the bioimpedance channel moves noise far below the tone away from its output.
-* Above 1 MHz the filter buffer leaves a floor near 20 nV/sqrt(Hz) up to about
-* 10 MHz at tt, so the total to 100 MHz is printed as a wideband record.
+* Much of the output noise lies above 1 MHz, so the total to 100 MHz is
+* printed as a wideband record.
 .control
 op
 let kelvin = v(tempc) + 273.15

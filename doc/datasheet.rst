@@ -224,7 +224,7 @@ Release rst_n once the output has settled. The first clock edge after release ch
 Electrical characteristics
 --------------------------
 
-Every figure of the table comes from the CI run of commit 2b43905 on a clean clone, except the output offset and gain error, which come from the CI run of commit fd41384, the first to run them at every corner (``signoff run`` on every configuration in signoff/), with the array, the switch block, the three op-amps and Rf drawn and extracted (capacitance only) and the bias, the filter's passives and the wiring between blocks as schematics. Three rows come from benches outside CI, run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast`` before the switches, op-amps and Rf were drawn, and their source says so. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner, except the output offset and gain error, which give the mean and mean plus or minus 3 sigma over the seeds. The supply power is run at tt alone, as the specification sets it there. The source says whether a figure comes from the model or the transistors, which blocks were drawn, and which bench made it.
+Every figure of the table comes from the CI run of commit 2b43905 on a clean clone, except the output offset and gain error, which come from the CI run of commit fd41384, the first to run them at every corner (``signoff run`` on every configuration in signoff/), with the array, the switch block, the three op-amps and Rf drawn and extracted (capacitance only) and the bias, the filter's passives and the wiring between blocks as schematics. Three rows come from benches outside CI, run by ``signoff sim signoff/pendith.toml BENCH --corner tt,slow,fast``, and their source says so: the settling and glitch rows at the major carry (dac_glitch) were run before the switches, op-amps and Rf were drawn, and the output noise (noise_out) was run on the drawn core at commit 26b4692. Typ is the typical corner, and Min and Max are the extremes over the three corners. A figure over 20 seeds is the worst seed at each corner, except the output offset and gain error, which give the mean and mean plus or minus 3 sigma over the seeds. The supply power is run at tt alone, as the specification sets it there. The source says whether a figure comes from the model or the transistors, which blocks were drawn, and which bench made it.
 
 .. list-table::
    :header-rows: 1
@@ -414,11 +414,11 @@ Every figure of the table comes from the CI run of commit 2b43905 on a clean clo
      - drawn core (dump_ac)
    * - Output noise
      - code 256, dither off, 1 kHz to 1 MHz
-     - 46.8
-     - 50.9
-     - 58.9
+     - 49.2
+     - 54.4
+     - 64.6
      - uV rms
-     - schematic core with the extracted array and the earlier filter op-amp, commit 99be018, a .noise estimate (noise_out, outside CI)
+     - drawn core, schematic filter passives, commit 26b4692, a .noise estimate (noise_out, outside CI)
    * - Setup slack of the logic
      - 16 MHz, slow and fast Liberty corners, 5 % derate
      - 41.31
@@ -471,7 +471,7 @@ The filter's response from the TIA output to the filter output with its rated lo
 Output noise
 ------------
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the output noise is an estimate from ``.noise`` on the analog core at midscale (a = b = 128) with the dither stopped, the reference current fed through its 10 Mohm source impedance and the rated load on the output (``signoff sim signoff/pendith.toml noise_out --corner tt,slow,fast``, schematic with the extracted array, outside CI). The same deck checks that the kit's rppd resistors make noise: a lone strip's noise reads 1.0003 times 4kTR at the typical corner. The band from 1 kHz to 1 MHz holds the tone, its harmonics up to the fifth and the filter's roll-off. The noise with the dither running, which the switching adds, is not estimated.
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the output noise is an estimate from ``.noise`` on the analog core at midscale (a = b = 128) with the dither stopped, the reference current fed through its 10 Mohm source impedance and the rated load on the output. The figures come from one run of ``signoff sim signoff/pendith.toml noise_out --corner tt,slow,fast`` at commit 26b4692, outside CI, on the drawn core: the array, the switch block, the three op-amps and Rf as their extraction (capacitance only), with the bias and the filter's passives as schematics. In the same run the deck checks that the kit's rppd resistors make noise: a lone strip's noise reads 1.0003, 1.0003 and 1.0002 times 4kTR at tt, slow and fast. The band from 1 kHz to 1 MHz holds the tone, its harmonics up to the fifth and the filter's roll-off. The noise with the dither running, which the switching adds, is not estimated.
 
 .. list-table::
    :header-rows: 1
@@ -482,22 +482,22 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
      - fast
      - Unit
    * - Output noise, 1 kHz to 1 MHz
-     - 50.9
-     - 46.8
-     - 58.9
+     - 54.4
+     - 49.2
+     - 64.6
      - uV rms
    * - Output noise, 1 kHz to 100 MHz
-     - 100.9
-     - 93.6
-     - 115.3
+     - 131.8
+     - 128.8
+     - 142.6
      - uV rms
    * - Spot noise at 50 kHz
-     - 90.3
-     - 91.5
-     - 93.7
+     - 92.2
+     - 93.2
+     - 96.1
      - nV/sqrt(Hz)
 
-In one run of the same deck at the typical corner, made before the TIA's output stage was resized, the largest sources at 50 kHz were the filter's two rppd strips (near 55 and 50 nV/sqrt(Hz)), the filter's op-amp (39), the TIA's op-amp (31) and the bias reference (25). In the 1 MHz band the noise is 0.08 LSB rms, near 61 dB below a sine of 50 % of full scale.
+In the 1 MHz band the noise at tt is 0.09 LSB rms (54.4 uV against the LSB of 0.605 mV at the output under Electrical characteristics), near 60 dB below a sine of 50 % of full scale.
 
 
 Layout
@@ -585,6 +585,7 @@ Not characterised
 The following have not been run, or have been run only in part, and you should not rely on them:
 
 - Noise with the dither running. ngspice has no periodic noise analysis, so the figure above is a ``.noise`` estimate with the dither stopped.
+- The share of each source in the output noise of the drawn core.
 - The loop margins, THD and residual at reference currents other than 10 uA, and at codes with dither on outside 127 to 383.
 - Supply rejection. Every whole-circuit bench but whole_power feeds vdd through 1 ohm with 200 pF at the pin, and whole_power runs from an ideal supply. The residual through the supply resistance (whole_mid, 0.061 LSB at tt) is several times the one from an ideal supply (whole_power, 0.008 LSB), which shows that clock-rate supply current reaches the output.
 - The transistor THD at any tone but the harmonic-nulled 50 kHz table, and the transistor THD with mismatch, which the model carries instead.

@@ -264,6 +264,11 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Minor
      - The flow times each input over every path group at both corners and writes a table by input, and the datasheet gives the window of each input.
      - logic_flow (input_setup_ns and input_hold_ns, the worst over every input)
+   * - m28
+     - The datasheet's noise figures came from the earlier filter op-amp and read up to 38 % low.
+     - Minor
+     - noise_out was rerun on the drawn core, and its figures replace them.
+     - noise_out at tt, slow and fast, outside CI
 
 Loop margins
 ------------
