@@ -519,19 +519,19 @@ The blocks nearest the signal are drawn, each by its own short KLayout script fr
      - 8403
      - 16 slices of identical column places beside the array's bit lines, channel A and B of each bit a mirrored pair, so every bit sees the same gate wiring.
    * - pendith_opamp_tia
-     - 14810
-     - Pair and load split into cells placed A B B A, with a dummy at each end of the pair. Cc is one MIM plate and Rz one rppd strip.
+     - 15065
+     - Pair and load split into cells placed A B B A, with a dummy at each end of the pair. The pair's 20 um fingers sit inside a ring of substrate tie. Cc is one MIM plate and Rz one rppd strip.
    * - pendith_opamp_filter
      - 12574
-     - As the TIA's, with the filter's sizes.
+     - As the TIA's, with the filter's sizes. Its pair's 6 um fingers lie within 20 um of the substrate strip below the row and have no ring.
    * - pendith_opamp_dump
-     - 10980
+     - 11166
      - As the TIA's, with the dump follower's sizes.
    * - pendith_rf
      - 105
      - One rppd strip between two dummy strips of its own size, the dummies' heads tied to the substrate.
 
-The drawn cells add up to about 163,200 um2. Each area is the one that the sign-off prints for the cell (CELL.area_um2), in the run of its own configuration.
+The drawn cells add up to about 163,600 um2. Each area is the one that the sign-off prints for the cell (CELL.area_um2), in the run of its own configuration.
 
 Each cell passes the kit's DRC deck with zero errors and matches its schematic in LVS. The sign-off DRC leaves out the antenna rules, and the density rules on a cell that is not a finished tile, so neither has been checked on any drawn cell. LVS allows 1 % in the size of merged parallel devices, so a project test counts the units on every bit line of the extracted array. Each configuration has one row on its block alone and one planted layout slip that it catches:
 

@@ -887,3 +887,8 @@ CI still over its budget
 ------------------------
 
 With the midscale bench split and the model's fault aimed at its nominal runs, the CI run of commit 2b43905 took 44.4 minutes and 215 CPU minutes, against 30 minutes and 150 CPU minutes. The sign-off starts its runs in the order of the rows that use them, locked rows first, so the 60 mismatch runs of array_dc and the 63 runs of the model go before whole_power, which started 14.7 minutes into the run and took 28 minutes beside the other runs. whole_tone took 65 run minutes at three corners and the model 45. Taking the bit currents in two operating points cut the model to 22 run minutes and the wall time to 36.7 minutes, but it missed a planted fault and was withdrawn (section "Bit currents in one operating point"). The item stays open as ci_time. The levers left are whole_power's cost a clock with the logic on transistors and whole_tone's 36.4 us record at every corner.
+
+Input pairs out of reach of the substrate tie
+---------------------------------------------
+
+The TIA's and dump's input pairs have 20 um fingers, whose upper 4.2 um lay more than 20 um from the substrate strip under the tracks below the NMOS row, against latch-up rule LU.b read for every part of an active area. The kit's deck flags only an active area that no tie reaches at all, so the sign-off DRC passed. The pair and its dummies now sit inside a ring of substrate tie: a contacted column in the gap on each side of the pair and a strip between the row and the tracks above it. The drains' landings cross that strip, so its Metal1 is cut at each of them and each piece is contacted along its length. A first ring, contacted only at its columns, failed LU.d1 (substrate tie Activ at most 6 um from a contact). The tracks between the rows moved up 1.1 um, and the cells grew to 15,065 and 11,166 um2. With ``signoff sim`` at tt, opamp_tia_pm and opamp_dump_pm read 69.5 and 71.3 degrees, the same as on the former drawing. The filter's pair, with 6 um fingers, keeps its drawing.

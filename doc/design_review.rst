@@ -269,6 +269,11 @@ The plan of Pendith was reviewed before design work began, by reading and hand c
      - Minor
      - noise_out was rerun on the drawn core, and its figures replace them.
      - noise_out at tt, slow and fast, outside CI
+   * - R24
+     - The TIA's and dump's input pairs, with 20 um fingers, reached up to 24.2 um from the nearest substrate tie, over the 20 um of latch-up rule LU.b. The kit's deck judges an active area by its nearest part, so the sign-off DRC passed.
+     - Serious
+     - A ring of substrate tie closes round each of those pairs, contacted along its length.
+     - The op-amp configurations' DRC, which covers LU.d1 on the ring but judges LU.b only by whole areas, and a one-off KLayout measurement of each part, outside CI
 
 Loop margins
 ------------

@@ -74,6 +74,9 @@ STACK_PAD = 0.5
 CELL_GAP = 1.2
 GROUP_GAP = 3.0
 
+# Latch-up: every part of an N+ active area outside the n-well lies within 20 um of a substrate tie (LU.b)
+LU_B_UM = 20.0
+
 # Output current and the kit's Metal2 limit for 11 years at 105 C, 2 mA/um above 0.3 um and
 # 0.6 mA at 0.3 um (SG13G2 Process Specification, section 2.15 "Maximum Current Densities")
 OUTPUT_CURRENT_MA = 0.65
@@ -118,6 +121,16 @@ def tie(cell, x1, x2, y, pitch=0.36):
     for index in range(count):
         square(cell, CONT, x1 + 0.15 + 0.08 + index * pitch, y, 0.16)
     box(cell, METAL1, x1 + 0.02, y - 0.18, x2 - 0.02, y + 0.18)
+
+
+def tie_column(cell, x, y1, y2, pitch=0.36):
+    """A substrate tie running up from the strip at y1 to the strip at y2, contacted and strapped along its length."""
+    box(cell, ACTIV, x - 0.25, y1 - 0.25, x + 0.25, y2 + 0.25)
+    box(cell, PSD, x - 0.28, y1 - 0.28, x + 0.28, y2 + 0.28)
+    count = int((y2 - y1 - 0.5) / pitch) + 1
+    for index in range(count):
+        square(cell, CONT, x, y1 + 0.5 + index * pitch, 0.16)
+    box(cell, METAL1, x - 0.23, y1, x + 0.23, y2 + 0.23)
 
 
 def kit_cell(layout, name, parameters):
@@ -214,15 +227,22 @@ def draw(variant):
     output = mos_cell(layout, "sg13_lv_pmos", sizes["output"])
 
     # Track heights
+    # The substrate strip lies under the tracks below the NMOS row. Where the input pair's fingers reach
+    # more than 20 um above it, a ring of substrate tie closes round the pair, and its upper strip
+    # runs between the row and the tracks above it.
     nmos_height = max(sizes[key][0] for key in ("pair", "tail", "sink"))
     pmos_height = max(sizes[key][0] for key in ("load", "output"))
     ys = {}
     for index, net in enumerate(NMOS_BELOW):
         ys[f"n_{net}"] = -1.3 - index * TRACK_PITCH
+    vss_tie = ys["n_vss"] - 0.75
+    ring = sizes["pair"][0] - (vss_tie + 0.25) > LU_B_UM
+    ring_y = nmos_height + 0.85
+    above = nmos_height + (1.9 if ring else 0.8)
     for index, net in enumerate(NMOS_ABOVE):
-        ys[f"n_{net}"] = nmos_height + 0.8 + index * TRACK_PITCH
+        ys[f"n_{net}"] = above + index * TRACK_PITCH
     for index, net in enumerate(PMOS_BELOW):
-        ys[f"p_{net}"] = nmos_height + 0.8 + (len(NMOS_ABOVE) + index) * TRACK_PITCH
+        ys[f"p_{net}"] = above + (len(NMOS_ABOVE) + index) * TRACK_PITCH
     pmos_y = ys["p_n1"] + 1.1
     ys["p_vdd"] = pmos_y + pmos_height + 0.8
     nmos_tracks = {net: (f"n_{net}", ys[f"n_{net}"]) for net in NMOS_BELOW + NMOS_ABOVE}
@@ -250,12 +270,32 @@ def draw(variant):
     pmos_right = drawing.device(output, x, pmos_y, ("vdd", "out", "n2"), pmos_tracks, "output")
 
     # Tie the substrate under the NMOS row and the well over the PMOS row, along their whole length
-    # Every active area must lie within 20 um of a tie (LU.a, LU.b), which one strip a row meets.
+    # Every part of an active area must lie within 20 um of a tie (LU.a, LU.b). One strip a row meets that,
+    # except at the upper ends of 20 um pair fingers, which the ring round the pair reaches.
     # Each strip's Metal1 runs over the vias of its own track, which join it to the track.
-    vss_tie = ys["n_vss"] - 0.75
-    tie(top, 0.0, nmos_right, vss_tie)
-    box(top, PSD, -0.03, vss_tie - 0.28, nmos_right + 0.03, vss_tie + 0.28)
-    box(top, METAL1, 0.02, vss_tie, nmos_right - 0.02, ys["n_vss"] + 0.15)
+    tie_left = -0.9 if ring else 0.0
+    tie(top, tie_left, nmos_right, vss_tie)
+    box(top, PSD, tie_left - 0.03, vss_tie - 0.28, nmos_right + 0.03, vss_tie + 0.28)
+    box(top, METAL1, tie_left + 0.02, vss_tie, nmos_right - 0.02, ys["n_vss"] + 0.15)
+    if ring:
+        # Two contacted columns beside the pair's dummies, in the gaps that the cells leave, join the upper
+        # strip to the strip below. The drains' landings cross the upper strip, so its Metal1 is cut at
+        # each of them, and each piece is contacted along its length (LU.d1: Activ at most 6 um from a contact).
+        pair_right = max(bound.right for role, bound in drawing.devices if role == "dummy")
+        columns = (tie_left + 0.25, pair_right + GROUP_GAP / 2)
+        for column in columns:
+            tie_column(top, column, vss_tie, ring_y)
+        box(top, ACTIV, columns[0] - 0.25, ring_y - 0.25, columns[1] + 0.25, ring_y + 0.25)
+        box(top, PSD, columns[0] - 0.28, ring_y - 0.28, columns[1] + 0.28, ring_y + 0.28)
+        crossings = sorted(x for (track, _), xs in drawing.stops.items() if track in ("n_n1", "n_n2", "n_out")
+                           for x in xs if columns[0] < x < columns[1])
+        cuts = [columns[0] - 0.23] + [edge for x in crossings for edge in (x - 0.4, x + 0.4)] + [columns[1] + 0.23]
+        for low, high in zip(cuts[::2], cuts[1::2]):
+            box(top, METAL1, low, ring_y - 0.18, high, ring_y + 0.18)
+            first = low + (0.68 if low < columns[0] else 0.15)
+            last = high - (0.68 if high > columns[1] else 0.15)
+            for index in range(int((last - first) / 0.36) + 1 if last >= first else 0):
+                square(top, CONT, first + index * 0.36, ring_y, 0.16)
     vdd_tie = ys["p_vdd"] + 0.75
     tie(top, 0.0, pmos_right, vdd_tie)
     box(top, METAL1, 0.02, ys["p_vdd"] - 0.15, pmos_right - 0.02, vdd_tie)

@@ -88,9 +88,9 @@ The blocks nearest the signal are drawn by short KLayout scripts from the kit's 
 |---|---|---|---|---|---|---|
 | pendith_array | 116276 | array_inl, at most 1.0 LSB over 20 seeds | 0.264 | 0.285 | 0.225 | a unit's drain on the db7 line, LVS |
 | pendith_switches | 8402 | switches_skew, bit lines loaded by the extracted array, at most 0.2 ns | 0.019 | 0.049 | 0.015 | bit 3 of channel B's drivers on the wrong switches, LVS |
-| pendith_opamp_tia | 14810 | opamp_tia_pm, loop broken inside the TIA's network at codes 0 and 510, at least 60 deg | 69.5 | 73.7 | 65.4 | half of the inn device drained into n2, LVS |
+| pendith_opamp_tia | 15065 | opamp_tia_pm, loop broken inside the TIA's network at codes 0 and 510, at least 60 deg | 69.5 | 73.7 | 65.4 | half of the inn device drained into n2, LVS |
 | pendith_opamp_filter | 12574 | opamp_filter_pm, the filter loop with its rated load at codes 0, 256 and 510, at least 60 deg | 70.6 | 70.7 | 65.5 | Rz one track low, its lower head on n1, LVS |
-| pendith_opamp_dump | 10980 | opamp_dump_pm, the follower with its hold capacitor and the dump node's load, at least 60 deg | 71.3 | 76.8 | 64.6 | the stack under Cc's bottom plate on the n2 track, LVS |
+| pendith_opamp_dump | 11166 | opamp_dump_pm, the follower with its hold capacitor and the dump node's load, at least 60 deg | 71.3 | 76.8 | 64.6 | the stack under Cc's bottom plate on the n2 track, LVS |
 | pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
 | | | rf_cap, extracted capacitance to the substrate, at most 20 fF | 3.20 | 3.20 | 3.20 | |
 
