@@ -53,10 +53,11 @@ rload out 0 100k
 
 * Run one dither period from the dither's first step at 0.281 us, and no longer.
 * The power is averaged over that period, 32 whole clocks.
-* Hold the step to 2 ns. With 5 ns, ngspice stopped with 'timestep too small' inside a falling clock edge of the routed logic at tt.
+* Hold the step to 1.5 ns. With 5 ns, and with 2 ns on the present core, ngspice stopped with 'timestep too small'
+* inside a clock edge of the routed logic at tt (design notes).
 .control
 save v(out) v(xdut.xcore.vcm) i(vsupply)
-tran 5n 2.29u 0 2n
+tran 5n 2.29u 0 1.5n
 let out = v(out)
 let vcm = v(xdut.xcore.vcm)
 let supply = i(vsupply)

@@ -892,3 +892,8 @@ Input pairs out of reach of the substrate tie
 ---------------------------------------------
 
 The TIA's and dump's input pairs have 20 um fingers, whose upper 4.2 um lay more than 20 um from the substrate strip under the tracks below the NMOS row, against latch-up rule LU.b read for every part of an active area. The kit's deck flags only an active area that no tie reaches at all, so the sign-off DRC passed. The pair and its dummies now sit inside a ring of substrate tie: a contacted column in the gap on each side of the pair and a strip between the row and the tracks above it. The drains' landings cross that strip, so its Metal1 is cut at each of them and each piece is contacted along its length. A first ring, contacted only at its columns, failed LU.d1 (substrate tie Activ at most 6 um from a contact). The tracks between the rows moved up 1.1 um, and the cells grew to 15,065 and 11,166 um2. With ``signoff sim`` at tt, opamp_tia_pm and opamp_dump_pm read 69.5 and 71.3 degrees, the same as on the former drawing. The filter's pair, with 6 um fingers, keeps its drawing.
+
+Power bench stops at a clock edge after the substrate ring
+----------------------------------------------------------
+
+With the ring round the input pairs, whole_power stopped at tt with 'timestep too small' at 0.344 us, 0.39 ns into a rising clock edge, naming the node clk, and at the same instant on a rerun. Copies of the deck at tt, each run once by ``signoff sim``: a maximum step of 1 ns stopped at 0.782 us (node iref), and clock edges of 1.5 ns at 1.688 us (node _117_). A maximum step of 1.5 ns, trtol = 1, reltol = 5e-5 and 200 fF on the clock pin each ran the whole record, with power 1.0023 to 1.0027 mW and residual 0.0080 LSB. trtol = 1 and reltol = 5e-5 took about twice the CPU. whole_power now holds the step to 1.5 ns, which also ran at slow and fast (power 0.862 and 1.133 mW, residual 0.0085 and 0.0073 LSB). As before, the stop moves with changes that should not bear on it, so the bench stays fragile.
