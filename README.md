@@ -94,7 +94,7 @@ The blocks nearest the signal are drawn by short KLayout scripts from the kit's 
 | pendith_rf | 105 | rf, within 1 % of the kit strip of the gain budget's size | 0.0 | 0.0 | 0.0 | the strip 8.38 um long in place of 8.83 um, the row rf |
 | | | rf_cap, extracted capacitance to the substrate, at most 20 fF | 3.20 | 3.20 | 3.20 | |
 
-The rows' figures (LSB, ns, degrees, percent and fF) come from the same CI run of commit 2b43905, each on its extracted block. The row rf repeats LVS's size check and reads 0.0 by construction, because the C-only extraction holds the same kit device as the reference strip. The heads' contacts and Metal1 straps, which neither LVS nor that row sees, add at most about 3.6 ohm (0.3 % of 1.18 kohm) by hand estimate from the kit's contact and sheet resistances. rf_cap is the row that the drawing can move. Every op-amp's output is one 0.9 um Metal2 band, rated 1.8 mA by the kit's current-density rule, against 0.65 mA drawn by the TIA at code 510 at fast. Each cell passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
+The rows' figures (LSB, ns, degrees, percent and fF) come from the same CI run of commit 2b43905, each on its extracted block. In that run the TIA and dump op-amps were drawn without the substrate ring round their input pairs. On the ringed cells their rows read 69.5 and 71.3 degrees at tt by `signoff sim`, and 65.4 and 64.6 degrees at their worst corner in the CI run of commit 520eeed, which printed those two cells' areas. The row rf repeats LVS's size check and reads 0.0 by construction, because the C-only extraction holds the same kit device as the reference strip. The heads' contacts and Metal1 straps, which neither LVS nor that row sees, add at most about 3.6 ohm (0.3 % of 1.18 kohm) by hand estimate from the kit's contact and sheet resistances. rf_cap is the row that the drawing can move. Every op-amp's output is one 0.9 um Metal2 band, rated 1.8 mA by the kit's current-density rule, against 0.65 mA drawn by the TIA at code 510 at fast. Each cell passes the kit's KLayout DRC deck with zero errors, which the sign-off runs without its antenna rules and, on a cell that is not a finished tile, without its density rules, so neither has been checked on any drawn cell. The rows of the drawn blocks other than the array's were run without mismatch. The pictures are in doc/ (`make layout-picture`).
 
 ## Release
 
